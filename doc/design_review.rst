@@ -1,0 +1,146 @@
+Design review table
+===================
+
+This table is the mbalay project's record of the design review findings
+raised against the architecture, and of how each one is closed. Rows R1 to R11
+restate the findings of *Design review of the mbalay plan* (sections R1 to
+R11), which were worked by hand and with short ngspice runs on the SKY130
+models at schematic level, with ideal bias sources. Rows S1 to S4 are a second
+set of findings, cases 1 to 4 of issue 7, found by reading *mbalay
+architecture* and the locked specification without simulation; each may still
+turn out wrong when its part runs the shortest simulation that would show it.
+Every row gives the failing case, the fix (for the R rows, the change now in
+*mbalay architecture*, section named; for the S rows, the proposed one), and
+the test or run that covers it. No limit of the specification was eased to
+close any row. So far the project holds only the interdigitated current mirror
+primitive (``benches/mirror.sp``, ``signoff/primitives.toml``), which covers
+none of these findings, so each row names the part that will bring its test
+and stays open until that part lands.
+
+Severity has the meaning given in *Design review of the mbalay plan*: **H**
+fails a binding row at a CI corner (tt, ss hot, ff cold) or breaks the block;
+**M** fails a row only at a crossing, or leaves a claim untested; **L** moves a
+figure but keeps it within its window. The S rows are graded on the same scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 4 26 24 6
+
+   * - Id
+     - Finding
+     - Failing case
+     - Sev
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The X-branch mirror diodes of the CCCII run out of headroom.
+     - With only the loop devices in ``_lvt``, a ``pfet_01v8`` X-branch diode needs 0.87 V at 0.75 uA at ss, 85 C, 1.62 V, so the upper X device keeps 22 to 27 mV; Rx rises from 41 kOhm to as much as 93 kOhm and f0 drops to 91 to 129 kHz against the 150 kHz minimum. At ss, -40 C, 1.62 V the stack asks 0.18 V more than the supply and the integrator ends on a rail.
+     - H
+     - The X-branch mirror diodes, Z copies and VCM stages are ``_lvt`` as well; a 10/1 ``_lvt`` diode leaves 0.44 V (Rx 35 kOhm) at ss 85 C and 0.23 V (Rx 50 kOhm) at ss -40 C. A headroom rule applies at every corner and crossing: each device of the stack keeps Vds of at least 4 UT plus 50 mV, and X sources and sinks 2 IB within 60 mV (*mbalay architecture*, The CCCII(±)).
+     - The CCCII cell (``signoff/cccii.toml``, operating-point bench): its Vds-margin row at tt, ss and ff, and the same bench at the four crossings in the crossings study.
+     - open
+   * - R2
+     - The paper's Rx expression describes a different loop.
+     - This loop obeys Rx = 1/(gm,n + gm,p): at code 8, tt, the operating point gives 35.5 kOhm, whereas (2 sqrt(2 Keff IB))^-1 with K taken from gm^2/(2 ID) gives 72.5 kOhm, the value of a series loop. The overdrives are -95 mV (NMOS) and -112 mV (PMOS), so a Keff drawn from Vov has no meaning.
+     - M
+     - The architecture states this loop's own law; the study prints the paper's expression beside it and reports it out of range wherever the overdrive is not positive (*mbalay architecture*, The CCCII(±) and Studies).
+     - The Rx and K study: AC-measured Rx times (gm,n + gm,p) between 0.9 and 1.1 at codes 0, 8 and 15, and a study test that requires the paper's formula to be reported out of range at code 8.
+     - open
+   * - R3
+     - A shared VCM buffer sits in series with Rx.
+     - A single class-AB follower of 4.2 kOhm output resistance returning both X currents pulled f0 from 200 to 182 kHz at code 8 and from 356 to 304 kHz at code 15 in a sympy model of the loop; at 9 kOhm, code 8 fell to 166 kHz.
+     - L
+     - Each X terminal has its own flipped voltage follower, with output resistance below Rx at code 15 divided by 100, about 0.2 kOhm (*mbalay architecture*, Bias and reference).
+     - The biquad ac bench and tuning bench, run once with the real VCM stages and once with an ideal source at codes 8 and 15; f0 must agree within 2 %.
+     - open
+   * - R4
+     - The aggressor has no path to the biquad in the ripple bench.
+     - Every supply pin met its own ideal source and the substrate was not modelled, so by superposition the running aggressor added exactly nothing to the LP current; only a fault sharing a bond wire could ever couple, and the shared 1.8 V supply was missing.
+     - M
+     - One board source feeds both domains through a shared, named package and board impedance; a lumped substrate resistance joins the aggressor's taps to the p-tap ring; the aggressor runs in bursts at 100 kHz; ``aggressor_pct`` is the figure with the aggressor running minus the figure with it idle (*mbalay architecture*, Testbenches).
+     - The ripple bench: a project test that reads the signoff report and requires ``ripple.aggressor_pct`` non-zero at tt, the unfaulted ``ripple`` row met, and the aggressor fault failing it.
+     - open
+   * - R5
+     - The NMOS drains of the CCCII carry the supply ripple.
+     - With every PMOS cascoded but not the NMOS, the loop's NMOS output device drains into a VDDA-referenced diode; its gds of about 0.2 uS passes 10 nA per 50 mV per CCCII, both CCCIIs add at f0 (2.24 times at LP), and the 1:8 output turns this into 110 to 172 nA at the LP pin (tt and ss 85 C) against 100 nA.
+     - H
+     - Cascodes both ways: a drain on a VDDA diode gets a VSSA-referenced cascode and the reverse. Ripple budget of 12.5 nA at core scale, at most 30 nS from VDDA to the Z outputs of each CCCII and of the MO-CCCA (*mbalay architecture*, The CCCII(±) and Budgets).
+     - The CCCII cell (``signoff/cccii.toml``) and the MO-CCCA cell (``signoff/mocca.toml``): a VDDA transadmittance row from 10 kHz to 1 MHz at every corner; then the ripple bench on the biquad schematic before layout.
+     - open
+   * - R6
+     - Q falls below its window at f0 code 0.
+     - The MO-CCCA output driving C1 had a fixed 2 uA bias. At code 0 Rx is about 190 kOhm, and the 1.6 MOhm of an uncascoded sink plus 40 nA of DC imbalance (2 IB is 140 nA) gave Q of 0.78, 0.81 and 0.73 at tt, ss and ff against the 0.85 minimum; the CCCIIs alone reached only 0.88.
+     - H
+     - IA1 and IA2 come from the f0 DAC, so they scale with IB and K keeps its ratio at every f0 code; both halves of every output driving C1 or C2 are cascoded (*mbalay architecture*, Bias and reference).
+     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list).
+     - open
+   * - R7
+     - A PTAT bias over-corrects Rx.
+     - Near gm/ID 20 the ``_lvt`` pair does not follow gm = IB/(n UT): with a PTAT IB, Rx is 1.12 to 1.20 times its 27 C value at -40 C and 0.90 to 0.94 at 85 C, so f0 centred at 200 kHz at tt lands at 136 to 148 kHz at ss, -40 C, 1.62 V, cap high and at 248 to 258 kHz at ff, 85 C, 1.62 V, cap low. A constant IB fails the ff CI corner instead (254 to 260 kHz); another model kept the crossings at 0.80 to 1.21 times nominal, so the margin is thin either way.
+     - M
+     - Two reference inputs, IPTAT and ICONST, mixed into IB, starting at 30 to 50 % PTAT; the ratio is chosen from Rx simulated at -40, 27 and 85 C and recorded with its run (*mbalay architecture*, Bias and reference).
+     - The crossings study, its ac and tuning results kept as rows of a configuration that CI does not run, together with the biquad ac and tuning benches at the CI corners.
+     - open
+   * - R8
+     - Z-copy mismatch pushes Q out in Monte Carlo.
+     - Thirty tt_mm samples (seeds 1 to 30) at code 8, with only the CCCIIs mismatched: loop 4/1 and copies 16/1 gave mean Q 0.943, sigma 0.074 and minimum 0.805; 8/2 and 25/2 gave a maximum of 1.172; copies of 16/4 and 50/4 doubled nominal Q through excess phase. A copy at gm/ID 22 with sigma(Vt) of 3.9 mV is off by about 9 %.
+     - H
+     - Only the loop devices run near gm/ID 20; copies and mirrors are sized for matching by area, each copy's sigma below 1.5 %, within the headroom rule; sigma(Q) budget of 4 % for both cells together (*mbalay architecture*, The CCCII(±)).
+     - The CCCII cell (``signoff/cccii.toml``): a Z-copy mismatch row; then the biquad ac bench with 30 samples at each sizing step, and row ``q_unity_mc``.
+     - open
+   * - R9
+     - Full scale overdrives the low codes, and class-A bias sags when cold.
+     - 10 uA in is 1.25 uA at the core; LP and HP peak at 1.155 times that, 1.44 uA in the X of CCCII2, against 2 IB of 1.26 uA at code 8 (0.98 uA at -40 C) and 140 nA at code 0; at Q code 0, K = 4 and LP needs 40 uA. Class-A stages of 12 uA at 27 C fall to 9.3 uA at ff -40 C under PTAT bias, below the 11.5 uA LP peak. No binding row applies full scale, so CI would stay green.
+     - H
+     - Class-AB input and output stages; the datasheet gives the linear input range for each code, about 8 x 2 IB / max(K, 1), with full scale of 10 uA only at f0 codes 8 to 15 and the Q = 1 setting (*mbalay architecture*, Design point).
+     - The full-scale study: THD at 10 uA peak at f0 codes 0, 8 and 15 and at Q code 0 and the Q = 1 code, ff -40 C, listing each case that fails.
+     - open
+   * - R10
+     - The MiM array is larger than its area budget.
+     - 20 pF takes 44 units of 15 x 15 um per capacitor, 88 in all; Magic's generator draws each at 18.06 x 17.0 um, so with a ring of full dummy units the array is 179 x 219 um (39 400 um2) and the block about 61 400 um2, over the 60 000 um2 row. Halving the unit count to fit would move f0 to 394 kHz.
+     - M
+     - 88 units stated outright; circuits go under the array from the start, routed in li, met1 and met2 beneath the grounded met3 bottom plate; a narrow dummy ring (*mbalay architecture*, Budgets).
+     - The MiM array primitive: area of its 2 x 20 pF test instance with its ring; then the biquad ``area`` row on the first layout of the array, before any transistor layout.
+     - open
+   * - R11
+     - The paper sweep runs outside the range of the cells.
+     - At 15, 20 and 30 uA the node under Y that feeds the IB sink of an ``_lvt`` 8/1 loop sits at +28, -12 and -76 mV (tt), so the loop collapses from 15 uA up; the block's own DACs stop at 1.12 uA.
+     - M
+     - The sweep uses CCCII instances sized for 5 to 30 uA, with bias pins and a VCM that leaves 0.15 V of headroom (*mbalay architecture*, Studies).
+     - The paper sweep study: an operating-point check at 30 uA in its test.
+     - open
+   * - S1
+     - The crossings run only the shortest bench, so slow and cold is almost untested.
+     - For the biquad the shortest bench is ``power``, one operating point against a 200 uA maximum. At ss, -40 C, 1.62 V, where headroom is least, a MO-CCCA, DAC cascode or output stage leaving saturation lowers the supply current and the row passes, while f0, Q, span and ripple go unmeasured; the slow CI corner is hot, so nothing else covers this case.
+     - M
+     - Proposed: run every non-stretch row of each block's limits and the derived cell rows at all four crossings on the extracted block before release 3 (*mbalay architecture*, Studies).
+     - The crossings study.
+     - open
+   * - S2
+     - The aggressor has no stated strength, so a feeble one passes.
+     - The only check on the aggressor is a non-zero ``aggressor_pct``. A hundred small inverters of 2 fF each at 1.8 V and 10 MHz draw 3.6 uA on average, under 1 uV across the 0.2 Ohm bond wire: non-zero, so ``ripple`` passes whatever the ground, substrate and ring design, while a busy microcontroller draws about a thousand times more.
+     - M
+     - Proposed: state the mean current, peak current and edge time the aggressor must draw from VDDD, taken from a named microcontroller figure; the bench measures them and fails when they fall short (*mbalay architecture*, Testbenches).
+     - The ripple bench, with the aggressor cell.
+     - open
+   * - S3
+     - The ripple bench names no codes, so it can pass at mid code and fail elsewhere.
+     - The ``ripple`` row is not limited to any code and the bench sets none, so it runs at f0 code 8 and Q = 1. Bias currents at code 15 are 16/9 of those at code 8 and output conductances follow, so 0.6 % at code 8 becomes about 1.07 % at code 15, over 1 %; at low Q codes an error at the MO-CCCA input reaches LP with gain K, four times larger at K = 4.
+     - H
+     - Proposed: the AC ripple sweep at f0 codes 0, 8 and 15 with every Q code, the transient at the worst combination, and ``lp_pct`` the largest figure (*mbalay architecture*, Testbenches and Budgets).
+     - The ripple bench.
+     - open
+   * - S4
+     - No row checks the gain of any output, and HP and BS appear in no row.
+     - If the HP or BS output stage loses headroom at ss, 1.62 V and its gain halves, sign-off still passes, since the rows read only BP f0 and Q, LP ripple, supply current and area. An LP stage at half gain also halves its ripple current, and ``lp_pct`` divides by a fixed 10 uA, so the faulty block scores better. The transfer-function study compares all five outputs but has no limit, no corners and no extracted netlist.
+     - M
+     - Proposed: derived biquad rows for the passband gain and sign of all five outputs and for the BS notch depth, on the extracted block at every corner and crossing (*mbalay architecture*, Testbenches and Studies).
+     - The biquad ac bench, with gain rows in ``signoff/biquad.toml``, run also in the crossings study.
+     - open
+
+Each later part that builds a finding's test adds it and updates that row:
+*Covered by* then names the test or signoff row itself, and *Status* becomes
+closed once the test passes, or stays open with its figure and reason while the
+row is listed as pending in signoff. An S row whose shortest simulation shows
+that the case does not hold is marked wrong, with the run that showed it.

@@ -1,0 +1,2 @@
+# mbalay analog layout primitives
+__version__ = "0.1.0"

@@ -1,0 +1,6 @@
+# Command line
+import sys
+
+from .build import main
+
+sys.exit(main())

@@ -1,0 +1,61 @@
+# Process kit facts
+import os
+from pathlib import Path
+
+
+class ParameterError(ValueError):
+    """A generator parameter that the kit or the primitive cannot draw."""
+
+
+KITS = ("sky130A",)
+
+# Minimum sizes of the Magic device generators (lmin, wmin in sky130A.tcl)
+FLAVOURS = {
+    "nfet_01v8": {"polarity": "n", "lmin": 0.15, "wmin": 0.42, "magic": "nmos"},
+    "nfet_01v8_lvt": {"polarity": "n", "lmin": 0.15, "wmin": 0.42, "magic": "nmoslvt"},
+    "pfet_01v8": {"polarity": "p", "lmin": 0.15, "wmin": 0.42, "magic": "pmos"},
+    "pfet_01v8_lvt": {"polarity": "p", "lmin": 0.35, "wmin": 0.42, "magic": "pmoslvt"},
+}
+
+GRID = 0.005
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise ParameterError(f"kit = {kit!r}: not a kit of this project (known: {', '.join(KITS)})")
+    root = pdk_root() / kit
+    if not (root / "libs.tech" / "magic" / f"{kit}.magicrc").is_file():
+        raise ParameterError(f"kit = {kit!r}: not installed under {pdk_root()}")
+    return root
+
+
+def magicrc(kit):
+    return check_kit(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
+
+
+def check_flavour(flavour):
+    if flavour not in FLAVOURS:
+        raise ParameterError(f"flavour = {flavour!r}: not one of {', '.join(FLAVOURS)}")
+    return FLAVOURS[flavour]
+
+
+def model(flavour):
+    return f"sky130_fd_pr__{flavour}"
+
+
+def check_size(name, value, least, flavour):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ParameterError(f"{name} = {value!r}: not a number")
+    if value < least - 1e-9:
+        raise ParameterError(f"{name} = {value} um: below the kit's minimum of {least} um for {flavour}")
+    if abs(round(value / GRID) * GRID - value) > 1e-9:
+        raise ParameterError(f"{name} = {value} um: not on the {GRID} um grid")
+    return float(value)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
