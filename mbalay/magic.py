@@ -24,6 +24,14 @@ proc mbalay_device {name gencell overrides} {
         puts "MBALAY-ERROR $name: $message"
         quit -noprompt
     }
+    # the generator's check clamps bad values with only a warning, so any change is an error
+    dict for {key value} $overrides {
+        set checked [dict get $params $key]
+        if {[catch {expr {$checked == $value}} same] || !$same} {
+            puts "MBALAY-ERROR $name: the generator changed $key from $value to $checked"
+            quit -noprompt
+        }
+    }
     cellname create $name
     load $name
     box 0 0 0 0
@@ -156,7 +164,7 @@ def read_mag(path):
             elif head in ("rlabel", "flabel"):
                 numbers = [w for w in words[2:] if re.fullmatch(r"-?\d+", w)]
                 x1, y1, x2, y2 = (int(w) * scale for w in numbers[:4])
-                labels.append((words[1] if head == "rlabel" else words[2], (x1, y1, x2, y2), words[-1]))
+                labels.append((words[-1], (x1, y1, x2, y2), words[1]))
             elif head == "port":
                 continue
             elif head == "use":

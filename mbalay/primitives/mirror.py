@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from ..magic import Script, merge
+from ..magic import MagicError, Script, merge
 from ..spice import Mosfet, Subcircuit
 
 # Layout rules in um
@@ -196,7 +196,7 @@ def _finger(mag):
     gates = [r for r in regions if r[1] >= diff[3]]
     sides = [r for r in regions if r[1] < diff[3]]
     if len(gates) != 1 or len(sides) != 2:
-        raise kit.ParameterError(f"{mag.name}: expected one gate pad above the diffusion and two "
+        raise MagicError(f"{mag.name}: expected one gate pad above the diffusion and two "
                                  f"side strips on metal1, found {len(gates)} and {len(sides)}")
     layers = [name for name in mag.rects if name != "checkpaint" and not name.startswith("error")]
     return {"diff": diff, "gate": gates[0], "source": sides[0], "drain": sides[1], "bbox": mag.bbox(*layers)}
