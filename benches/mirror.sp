@@ -17,6 +17,9 @@ let error_1u_pct = error[0]
 let error_10u_pct = error[1]
 let error_pct = vecmax(abs(error))
 let vgs_10u_mv = v(in)[1] * 1000
-print error_pct error_1u_pct error_10u_pct vgs_10u_mv
+echo "error_pct = $&error_pct"
+echo "error_1u_pct = $&error_1u_pct"
+echo "error_10u_pct = $&error_10u_pct"
+echo "vgs_10u_mv = $&vgs_10u_mv"
 .endc
 .end

@@ -1,5 +1,6 @@
 # Layout and netlist build
 import argparse
+import json
 import shutil
 import sys
 import time
@@ -10,43 +11,59 @@ from . import kit, magic
 from .primitives import INSTANCES
 
 
+def draw(cell, work):
+    """Draw the cell's children, its device cells, then the cell itself, all in one run folder."""
+    for child in cell.children():
+        draw(child, work)
+
+    # device pass
+    if cell.devices():
+        devices = magic.Script()
+        devices.add(magic.DEVICE_PROC)
+        for name, gencell, params in cell.devices():
+            pairs = " ".join(f"{key} {value}" for key, value in params.items())
+            devices.add(f"mbalay_device {name} {gencell} {{{pairs}}}")
+        magic.run(devices, work, cell.kit, f"{cell.name}_devices")
+
+    # assembly pass on the read-back geometry
+    mags = {name: magic.read_mag(work / f"{name}.mag") for name in cell.reads()}
+    assembly = cell.assemble(mags)
+    assembly.add(f"save {cell.name}")
+    magic.run(assembly, work, cell.kit, cell.name)
+    return magic.read_mag(work / f"{cell.name}.mag")
+
+
 def build(cell, root="build"):
-    """Device pass, read-back, assembly pass; outputs land in build/ only when every step passed."""
+    """Build one cell; its outputs land in build/ only when every step passed."""
     root = Path(root)
     cell.check()
     work = root / "run" / cell.name
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-
-    # device pass
-    devices = magic.Script()
-    devices.add(magic.DEVICE_PROC)
-    for name, gencell, params in cell.devices():
-        pairs = " ".join(f"{key} {value}" for key, value in params.items())
-        devices.add(f"mbalay_device {name} {gencell} {{{pairs}}}")
-    magic.run(devices, work, cell.kit, f"{cell.name}_devices")
-    mags = {name: magic.read_mag(work / f"{name}.mag") for name, _, _ in cell.devices()}
-
-    # assembly pass
-    assembly = cell.assemble(mags)
-    assembly.add(f"save {cell.name}", f"gds write {cell.name}.gds")
-    magic.run(assembly, work, cell.kit, cell.name)
-    magic.read_mag(work / f"{cell.name}.mag")
+    draw(cell, work)
+    script = magic.Script()
+    script.add(f"load {cell.name}", f"gds write {cell.name}.gds")
+    magic.run(script, work, cell.kit, f"{cell.name}_gds")
     netlist = cell.netlist()
+    rings = cell.rings()
 
     # publish
     for folder in ("gds", "spice", f"mag/{cell.name}"):
         (root / folder).mkdir(parents=True, exist_ok=True)
-    for name in [cell.name] + list(mags):
-        shutil.copy(work / f"{name}.mag", root / "mag" / cell.name / f"{name}.mag")
+    for path in work.glob("*.mag"):
+        shutil.copy(path, root / "mag" / cell.name / path.name)
     shutil.copy(work / f"{cell.name}.gds", root / "gds" / f"{cell.name}.gds")
     (root / "spice" / f"{cell.name}.spice").write_text(netlist)
+    if rings:
+        sidecar = {"cell": cell.name, "rings": rings}
+        (root / "spice" / f"{cell.name}.rings.json").write_text(json.dumps(sidecar, indent=1) + "\n")
     return cell.name
 
 
 def remove(cell, root="build"):
     root = Path(root)
-    for path in (root / "gds" / f"{cell.name}.gds", root / "spice" / f"{cell.name}.spice"):
+    for path in (root / "gds" / f"{cell.name}.gds", root / "spice" / f"{cell.name}.spice",
+                 root / "spice" / f"{cell.name}.rings.json"):
         path.unlink(missing_ok=True)
     shutil.rmtree(root / "mag" / cell.name, ignore_errors=True)
 

@@ -117,6 +117,7 @@ class Mag:
     labels: list
     uses: list
     properties: dict
+    scale: float = LAMBDA_UM
 
     def layer(self, *names):
         return [rect for name in names for rect in self.rects.get(name, [])]
@@ -127,6 +128,24 @@ class Mag:
             raise MagicError(f"{self.name}: no paint on {', '.join(names) or 'any layer'}")
         return (min(r[0] for r in rects), min(r[1] for r in rects),
                 max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def extent(mag):
+    """Bounding box of a cell's own paint and of its placed subcells."""
+    boxes = [mag.bbox(*[name for name in mag.rects if name != "checkpaint" and not name.startswith("error")])] \
+        if any(name != "checkpaint" for name in mag.rects) else []
+    for use in mag.uses:
+        if "transform" not in use or "box" not in use:
+            raise MagicError(f"{mag.name}: subcell {use['instance']} has no transform or box")
+        a, b, c, d, e, f = use["transform"]
+        x1, y1, x2, y2 = use["box"]
+        corners = [(a * x + b * y + c, d * x + e * y + f) for x in (x1, x2) for y in (y1, y2)]
+        xs = [x * mag.scale for x, _ in corners]
+        ys = [y * mag.scale for _, y in corners]
+        boxes.append((min(xs), min(ys), max(xs), max(ys)))
+    if not boxes:
+        raise MagicError(f"{mag.name}: empty cell")
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def read_mag(path):
@@ -179,7 +198,7 @@ def read_mag(path):
             raise MagicError(f"{path}:{number}: cannot read {line.strip()!r} ({error})") from None
     else:
         raise MagicError(f"{path}: no << end >> line")
-    return Mag(path.stem, rects, labels, uses, properties)
+    return Mag(path.stem, rects, labels, uses, properties, scale)
 
 
 def merge(rects):

@@ -80,6 +80,15 @@ class Mirror:
         fingers = interleave(list(self.ratios))
         return [None] * self.dummies + fingers + [None] * self.dummies
 
+    def children(self):
+        return []
+
+    def reads(self):
+        return [self.device_cell()]
+
+    def rings(self):
+        return []
+
     def device_cell(self):
         return f"{self.name}_finger"
 

@@ -1,0 +1,109 @@
+# Guard-ring cases, written into tests/cases/rings/ by this script
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+OUTPUT = Path(__file__).resolve().parent / "rings"
+TAP, LI1, MET1, MET2 = (65, 44), (67, 20), (68, 20), (69, 20)
+LAYERS = {"tap": TAP, "li1": LI1, "met1": MET1}
+WIDTH = 1.0
+SPACE = 0.5
+GAP = 0.001
+
+# Every ring is drawn in its own cell and placed at this offset, so the check must flatten.
+OFFSET = (2.0, 3.0)
+
+
+def frame(around, gap=False):
+    x1, y1, x2, y2 = around
+    inner = (x1 - SPACE, y1 - SPACE, x2 + SPACE, y2 + SPACE)
+    outer = (inner[0] - WIDTH, inner[1] - WIDTH, inner[2] + WIDTH, inner[3] + WIDTH)
+    sides = [(outer[0], outer[1], outer[2], inner[1]),
+             (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3])]
+
+    # split the right side by one database unit
+    if gap:
+        middle = round((inner[1] + inner[3]) / 2, 3)
+        sides += [(inner[2], inner[1], outer[2], middle),
+                  (inner[2], middle + GAP, outer[2], inner[3])]
+    else:
+        sides.append((inner[2], inner[1], outer[2], inner[3]))
+    return sides
+
+
+def shifted(box):
+    return [box[0] + OFFSET[0], box[1] + OFFSET[1], box[2] + OFFSET[0], box[3] + OFFSET[1]]
+
+
+def write_case(folder, name, rings):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(f"mbalay_case_{name}")
+    entries = []
+    for ring in rings:
+        cell = layout.create_cell(f"ring_{ring['name']}")
+        for layer, pair in ring["draw"].items():
+            shapes = cell.shapes(layout.layer(*pair))
+            for side in frame(ring["around"], gap=layer in ring.get("gaps", ())):
+                shapes.insert(db.DBox(*side))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*OFFSET))))
+
+        # add device tap and local interconnect inside the guarded region
+        x1, y1, x2, y2 = shifted(ring["guard"])
+        top.shapes(layout.layer(*TAP)).insert(db.DBox(x1 + 1, y1 + 1, x1 + 2, y1 + 2))
+        li1 = top.shapes(layout.layer(*LI1))
+        loop = db.DPolygon(db.DBox(x1 + 3, y1 + 3, x1 + 6, y1 + 6))
+        loop.insert_hole(db.DBox(x1 + 4, y1 + 4, x1 + 5, y1 + 5))
+        li1.insert(loop)
+        li1.insert(db.DBox(x1 + 1, y2 - 2, x2 - 1, y2 - 1))
+
+        entries.append({"name": ring["name"], "net": "VSSA", "kind": "ptap",
+                        "layers": {layer: list(pair) for layer, pair in LAYERS.items()},
+                        "guard": shifted(ring["guard"])})
+
+    # leave out timestamps so the files do not change between runs
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(folder / f"{name}.gds"), options)
+    sidecar = {"cell": top.name, "rings": entries}
+    (folder / f"{name}.rings.json").write_text(json.dumps(sidecar, indent=1) + "\n")
+    print(f"wrote {name}.gds and {name}.rings.json")
+    return sidecar
+
+
+def ring(name, guard, around=None, gaps=(), draw=LAYERS):
+    return {"name": name, "guard": guard, "around": around or guard, "gaps": gaps, "draw": draw}
+
+
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    left = (0.0, 0.0, 10.0, 10.0)
+    right = (40.0, 0.0, 50.0, 10.0)
+
+    # rings that are drawn and judged
+    closed = write_case(folder, "closed", [ring("outer", left)])
+    write_case(folder, "gap_met1", [ring("outer", left, gaps=("met1",))])
+    write_case(folder, "wrong_layer", [ring("outer", left, draw={"tap": TAP, "li1": LI1, "met2": MET2})])
+    write_case(folder, "misplaced", [ring("outer", left, around=(14.0, 0.0, 24.0, 10.0))])
+    write_case(folder, "overlapping", [ring("outer", left, around=(5.0, 0.0, 15.0, 10.0))])
+    write_case(folder, "open_then_closed", [ring("left", left, gaps=("met1",)), ring("right", right)])
+    write_case(folder, "closed_then_open", [ring("left", left), ring("right", right, gaps=("met1",))])
+
+    # files that cannot be checked
+    gds = (folder / "closed.gds").read_bytes()
+    (folder / "truncated.gds").write_bytes(gds[:len(gds) // 2])
+    (folder / "garbled.rings.json").write_text("cell mbalay_case_closed, ring outer around 2 3 12 13\n")
+    broken = json.loads(json.dumps(closed))
+    del broken["rings"][0]["guard"]
+    (folder / "no_guard.rings.json").write_text(json.dumps(broken, indent=1) + "\n")
+    (folder / "other_cell.rings.json").write_text(json.dumps(dict(closed, cell="mbalay_case_other"), indent=1) + "\n")
+    (folder / "no_rings.rings.json").write_text(json.dumps(dict(closed, rings=[]), indent=1) + "\n")
+    print("wrote truncated.gds and the broken sidecars")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT)
