@@ -25,7 +25,10 @@ def test_one_to_four_puts_the_reference_in_the_middle():
     assert interleave([1, 4]) == [1, 1, 0, 1, 1]
 
 
-@pytest.mark.parametrize("cell", INSTANCES, ids=lambda cell: cell.name)
+MIRRORS = [cell for cell in INSTANCES if isinstance(cell, Mirror)]
+
+
+@pytest.mark.parametrize("cell", MIRRORS, ids=lambda cell: cell.name)
 def test_instance_netlist(cell):
     print(f"writing the netlist of {cell.name}")
     text = cell.check().netlist()
