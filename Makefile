@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install layouts test pytest signoff clean
+.PHONY: all install layouts rings test pytest signoff clean
 
 all: install layouts
 
@@ -12,6 +12,10 @@ install:
 
 layouts:
 	$(PYTHON) -m mbalay --jobs $(JOBS)
+
+# check every declared guard ring of every built cell
+rings:
+	$(PYTHON) -m mbalay.checks.rings $(foreach sidecar,$(wildcard build/spice/*.rings.json),build/gds/$(notdir $(sidecar:.rings.json=.gds)) $(sidecar))
 
 pytest:
 	$(PYTHON) -m pytest
@@ -30,6 +34,7 @@ signoff:
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -7,6 +7,7 @@ import pytest
 
 from mbalay.checks import rings
 
+
 @pytest.fixture
 def ring_cases(cases):
     return cases / "rings"
