@@ -11,3 +11,19 @@ bytes and `no_end.mag` its first twelve lines.
 | `unknown_line.mag` | a line that Magic does not write in a .mag |
 | `truncated.mag` | a file cut off in the middle of a rect line |
 | `no_end.mag` | the first twelve lines of the same fixture, whole lines but no end line |
+
+## Guard-ring cases
+
+`rings/` holds small GDS files and their ring sidecars, written by
+`make_ring_cases.py` with KLayout's database module. Rerun it to make them
+again; a test compares its output with the committed files.
+
+| Case | Expected |
+|---|---|
+| `closed` | closed ring on tap, li1 and met1 (pass) |
+| `gap_met1` | the same ring with a 0.001 um gap in met1 (open) |
+| `wrong_layer` | the met1 ring drawn on met2 (missing) |
+| `misplaced` | a closed ring beside the guarded region (misplaced) |
+| `overlapping` | a closed ring that overlaps the guarded region (misplaced) |
+| `open_then_closed`, `closed_then_open` | two rings, one open, in both orders |
+| `truncated.gds`, `garbled`, `no_guard`, `no_rings`, `other_cell` | unreadable inputs, each a failure |
