@@ -2,15 +2,20 @@
 import io
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from mbalay.checks import rings
 
 
-@pytest.fixture
-def ring_cases(cases):
-    return cases / "rings"
+@pytest.fixture(scope="module")
+def ring_cases(tmp_path_factory):
+    print("writing the ring cases with their generator")
+    folder = tmp_path_factory.mktemp("rings")
+    script = Path(__file__).resolve().parent / "cases" / "make_ring_cases.py"
+    subprocess.run([sys.executable, str(script), str(folder)], check=True, capture_output=True, timeout=120)
+    return folder
 
 
 def run_check(*paths):
@@ -105,11 +110,6 @@ def test_command_line_exit_status(ring_cases):
     assert "Traceback" not in failed.stdout + failed.stderr
 
 
-def test_cases_match_their_generator(ring_cases, tmp_path):
-    print("regenerating the ring cases")
-    script = ring_cases.parent / "make_ring_cases.py"
-    subprocess.run([sys.executable, str(script), str(tmp_path)], check=True, capture_output=True, timeout=120)
-    made = sorted(path.name for path in tmp_path.iterdir())
-    assert made == sorted(path.name for path in ring_cases.iterdir())
-    for name in made:
-        assert (tmp_path / name).read_bytes() == (ring_cases / name).read_bytes(), name
+def test_generator_writes_every_case(ring_cases):
+    made = sorted(path.name for path in ring_cases.iterdir())
+    assert "closed.gds" in made and "truncated.gds" in made and "garbled.rings.json" in made

@@ -1,11 +1,10 @@
-# Guard-ring cases, written into tests/cases/rings/ by this script
+# Guard-ring cases for the closure check
 import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-OUTPUT = Path(__file__).resolve().parent / "rings"
 TAP, LI1, MET1, MET2 = (65, 44), (67, 20), (68, 20), (69, 20)
 LAYERS = {"tap": TAP, "li1": LI1, "met1": MET1}
 WIDTH = 1.0
@@ -106,4 +105,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT)
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_ring_cases.py FOLDER")
+    main(Path(sys.argv[1]))

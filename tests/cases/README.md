@@ -14,9 +14,9 @@ bytes and `no_end.mag` its first twelve lines.
 
 ## Guard-ring cases
 
-`rings/` holds small GDS files and their ring sidecars, written by
-`make_ring_cases.py` with KLayout's database module. Rerun it to make them
-again; a test compares its output with the committed files.
+`make_ring_cases.py FOLDER` writes small GDS files and their ring sidecars
+with KLayout's database module. The tests run it into a temporary folder, so
+no GDS is kept in the repository.
 
 | Case | Expected |
 |---|---|
