@@ -2,13 +2,13 @@
 import pytest
 
 from mbalay import magic
-from mbalay.primitives.mirror import _finger
+from mbalay.primitives.draw import finger as read_finger
 
 
 def test_nfet_fixture_geometry(fixtures):
     print("reading the nfet_01v8 w=2 l=1 device cell")
     mag = magic.read_mag(fixtures / "nfet_w2_l1.mag")
-    finger = _finger(mag)
+    finger = read_finger(mag)
 
     # channel 1 um long between diffusion ends 0.29 um wide, 2 um wide across
     x1, y1, x2, y2 = finger["diff"]
@@ -49,7 +49,7 @@ def test_device_without_gate_pad_fails(cases):
     mag = magic.read_mag(cases / "lambda_scale.mag")
     mag.rects["ndiff"] = [(0.0, 1.0, 1.0, 2.0)]
     with pytest.raises(magic.MagicError, match="gate pad"):
-        _finger(mag)
+        read_finger(mag)
 
 
 def test_merge_joins_touching_rectangles():

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import kit
 from ..magic import MagicError, Script, extent
 from ..spice import Mosfet, Subcircuit
-from .mirror import STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, _finger
+from .draw import STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, finger as read_finger, shift
 from .rings import TAP, grow, sides, tap_ring
 
 RING_GAP = 0.60
@@ -143,7 +143,7 @@ class Pockets:
         return Subcircuit(self.name, self.ports, cards, f"{self.name}: {self.count} {self.flavour} in deep n-well pockets").text()
 
     def assemble(self, mags):
-        finger = _finger(mags[self.device_cell()])
+        finger = read_finger(mags[self.device_cell()])
         body = finger["bbox"]
         script = Script()
         script.add(f"cellname create {self.name}", f"load {self.name}", "snap internal")
@@ -159,13 +159,13 @@ class Pockets:
             x = k * pitch
             script.box(x + body[0], body[1], x + body[0], body[1])
             script.add(f"getcell {self.device_cell()}", f"identify device{k + 1}")
-            entry, centre = tap_ring(script, _shift(pocket, x), "ptap", f"S{k + 1}", f"pocket{k + 1}")
+            entry, centre = tap_ring(script, shift(pocket, x), "ptap", f"S{k + 1}", f"pocket{k + 1}")
             self._rings.append(entry)
-            holes.append(_shift(hole, x))
+            holes.append(shift(hole, x))
             centres.append(centre)
 
             # tie the source to the pocket ring
-            source = _shift(finger["source"], x)
+            source = shift(finger["source"], x)
             script.paint("metal1", (centre[0] - STRIP / 2, source[1], source[2], source[1] + 2 * STRIP))
 
         # deep n-well, its n-well ring and strips, and the n-tap ring
@@ -191,8 +191,8 @@ class Pockets:
         tracks = {}
         for k in range(self.count):
             x = k * pitch
-            drain = _shift(finger["drain"], x)
-            gate = _shift(finger["gate"], x)
+            drain = shift(finger["drain"], x)
+            gate = shift(finger["gate"], x)
             tracks[f"D{k + 1}"] = self._drop(script, drain, low - k * step, edge)
             level = high + 2 * k * step
             tracks[f"G{k + 1}"] = self._lift(script, gate, level, edge)
@@ -241,7 +241,3 @@ class Pockets:
 
     def rings(self):
         return self._rings
-
-
-def _shift(rect, x):
-    return (rect[0] + x, rect[1], rect[2] + x, rect[3])

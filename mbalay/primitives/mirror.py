@@ -3,21 +3,9 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from ..magic import MagicError, Script, merge
+from ..magic import Script
 from ..spice import Mosfet, Subcircuit
-
-# Layout rules in um
-TRACK = 0.34
-TRACK_SPACE = 0.30
-VIA = 0.26
-VIA_OVER = 0.06
-STRIP = 0.26
-SLOT_GAP = 0.60
-TAP = 0.41
-TAP_CONTACT = 0.17
-TAP_GAP = 0.40
-WELL_OVER = 0.40
-
+from .draw import SLOT_GAP, STRIP, TAP, TAP_GAP, TRACK, TRACK_SPACE, VIA, WELL_OVER, finger as read_finger, riser, shift, tap
 
 def interleave(counts):
     """Finger order with a common centroid: a palindrome, so every device is centred on the row."""
@@ -109,7 +97,7 @@ class Mirror:
 
     def assemble(self, mags):
         """Tcl that places the fingers and paints tracks, taps and labels, from the device geometry."""
-        finger = _finger(mags[self.device_cell()])
+        finger = read_finger(mags[self.device_cell()])
         order = self.order()
         pitch = kit.snap(finger["diff"][2] - finger["diff"][0] + SLOT_GAP)
         xs = [kit.snap(i * pitch) for i in range(len(order))]
@@ -141,24 +129,24 @@ class Mirror:
         # wire each finger
         for slot, device in enumerate(order):
             x = xs[slot]
-            gate = _shift(finger["gate"], x)
-            source = _shift(finger["source"], x)
-            drain = _shift(finger["drain"], x)
+            gate = shift(finger["gate"], x)
+            source = shift(finger["source"], x)
+            drain = shift(finger["drain"], x)
             if device is None:
                 script.paint("metal1", (source[0], source[3] - STRIP, drain[2], gate[3]))
-                self._riser(script, (gate[0] + gate[2]) / 2, gate[3], rows["B"])
+                riser(script, (gate[0] + gate[2]) / 2, gate[3], rows["B"])
                 continue
-            self._riser(script, (source[0] + source[2]) / 2, source[1], rows["S"])
+            riser(script, (source[0] + source[2]) / 2, source[1], rows["S"])
             if device == 0:
                 script.paint("metal1", ((gate[0] + gate[2]) / 2, drain[3] - STRIP, drain[2], gate[3]))
             else:
-                self._riser(script, (drain[0] + drain[2]) / 2, drain[1], rows[self.drain(device)])
-            self._riser(script, (gate[0] + gate[2]) / 2, gate[3], rows["IN"])
+                riser(script, (drain[0] + drain[2]) / 2, drain[1], rows[self.drain(device)])
+            riser(script, (gate[0] + gate[2]) / 2, gate[3], rows["IN"])
 
         # body taps at both ends and along the bottom, so no finger is far from a tap
         for x in (left, right - TAP):
-            self._tap(script, (x, strip, x + TAP, diff[3]), rows["B"])
-        self._tap(script, (left, strip, right, strip + TAP))
+            tap(script, self.polarity, (x, strip, x + TAP, diff[3]), rows["B"])
+        tap(script, self.polarity, (left, strip, right, strip + TAP))
         if self.polarity == "p":
             script.paint("nwell", (left - WELL_OVER, min(strip, finger["bbox"][1]) - WELL_OVER,
                                    right + WELL_OVER, finger["bbox"][3] + WELL_OVER))
@@ -168,44 +156,3 @@ class Mirror:
             y = rows[net]
             script.port(net, "metal2", (left - VIA, y - TRACK / 2, left, y + TRACK / 2), index)
         return script
-
-    def _riser(self, script, x, start, y):
-        """A met1 strip from a terminal to a met2 track, with one via1."""
-        end = y - VIA / 2 - VIA_OVER if y < start else y + VIA / 2 + VIA_OVER
-        script.paint("metal1", (x - STRIP / 2, start, x + STRIP / 2, end))
-        script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-
-    def _tap(self, script, rect, track=None):
-        """Tap diffusion with a contacted li stripe; a column with a track also gets met1 up to it."""
-        x1, y1, x2, y2 = rect
-        kind = "psubdiff" if self.polarity == "n" else "nsubdiff"
-        contact = "psubdiffcont" if self.polarity == "n" else "nsubdiffcont"
-        script.paint(kind, rect)
-        if track is None:
-            middle = (y1 + y2) / 2
-            script.paint(contact, (x1 + 0.12, middle - TAP_CONTACT / 2, x2 - 0.12, middle + TAP_CONTACT / 2))
-            script.paint("locali", (x1 + 0.04, middle - TAP_CONTACT / 2, x2 - 0.04, middle + TAP_CONTACT / 2))
-            return
-        middle = (x1 + x2) / 2
-        script.paint(contact, (middle - TAP_CONTACT / 2, y1 + 0.12, middle + TAP_CONTACT / 2, y2 - 0.12))
-        script.paint("locali", (middle - TAP_CONTACT / 2, y1 + 0.04, middle + TAP_CONTACT / 2, y2 - 0.04))
-        script.paint("mcon", (middle - TAP_CONTACT / 2, y1 + 0.12, middle + TAP_CONTACT / 2, y2 - 0.12))
-        script.paint("metal1", (middle - STRIP / 2, y1 + 0.06, middle + STRIP / 2, y2 - 0.06))
-        self._riser(script, middle, y2 - 0.06, track)
-
-
-def _shift(rect, x):
-    return (rect[0] + x, rect[1], rect[2] + x, rect[3])
-
-
-def _finger(mag):
-    """Terminal regions of a single-finger device: gate pad on top, source left, drain right."""
-    diff = mag.bbox("ndiff", "pdiff")
-    regions = merge(mag.layer("metal1"))
-    gates = [r for r in regions if r[1] >= diff[3]]
-    sides = [r for r in regions if r[1] < diff[3]]
-    if len(gates) != 1 or len(sides) != 2:
-        raise MagicError(f"{mag.name}: expected one gate pad above the diffusion and two "
-                                 f"side strips on metal1, found {len(gates)} and {len(sides)}")
-    layers = [name for name in mag.rects if name != "checkpaint" and not name.startswith("error")]
-    return {"diff": diff, "gate": gates[0], "source": sides[0], "drain": sides[1], "bbox": mag.bbox(*layers)}
