@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 
 from .. import kit
-from .mirror import interleave
+from .mirror import Mirror, interleave
 from .rows import Finger, Row, RowCell
 
 
@@ -62,3 +62,44 @@ class Pair(RowCell):
             fingers += [Finger()] * self.dummies
             rows.append(Row(self.flavour, self.w, self.l, fingers, "B"))
         return rows
+
+
+@dataclass
+class CascodeMirror(RowCell):
+    """An interdigitated mirror with a row of cascodes above it in the same finger order.
+
+    The bottom gates sit on IN, the drain of the reference cascode, and the cascode gates on VC."""
+
+    name: str
+    flavour: str = "nfet_01v8"
+    w: float = 2.0
+    l: float = 4.0
+    ratios: tuple = (1, 1)
+    cascode_w: float = 2.0
+    cascode_l: float = 1.0
+    dummies: int = 1
+    kit: str = "sky130A"
+
+    def check(self):
+        Mirror(self.name, self.flavour, self.w, self.l, self.ratios, self.dummies, self.kit).check()
+        device = kit.FLAVOURS[self.flavour]
+        kit.check_size("cascode_w", self.cascode_w, device["wmin"], self.flavour)
+        kit.check_size("cascode_l", self.cascode_l, device["lmin"], self.flavour)
+        return self
+
+    @property
+    def ports(self):
+        return ["IN"] + [f"OUT{k}" for k in range(1, len(self.ratios))] + ["VC", "S", "B"]
+
+    def title(self):
+        ratio = ":".join(str(r) for r in self.ratios)
+        return f"{self.name} {self.flavour} cascode mirror {ratio}"
+
+    def rows(self):
+        order = interleave(list(self.ratios))
+        ends = [Finger()] * self.dummies
+        drains = ["IN"] + [f"OUT{k}" for k in range(1, len(self.ratios))]
+        bottom = [Finger("IN", "S", f"X{device}") for device in order]
+        top = [Finger("VC", f"X{device}", drains[device]) for device in order]
+        return [Row(self.flavour, self.w, self.l, ends + bottom + ends, "B"),
+                Row(self.flavour, self.cascode_w, self.cascode_l, ends + top + ends, "B")]

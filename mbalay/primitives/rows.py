@@ -99,8 +99,11 @@ class Fabric:
         columns = {net: first - (k + 1) * COLUMN_PITCH for k, net in enumerate(joined)}
         edge = first - (len(joined) + 1) * COLUMN_PITCH - PORT_REACH
         for net, ys in self.tracks.items():
-            reach = edge if net in self.ports else columns.get(net)
-            if reach is None:
+            if net in self.ports:
+                reach = edge
+            elif net in columns:
+                reach = columns[net] - VIA / 2 - VIA_OVER
+            else:
                 continue
             for y, x in ys:
                 script.paint("metal2", (reach, y - TRACK / 2, x, y + TRACK / 2))
