@@ -1,6 +1,9 @@
 # mbalay build and test
 PYTHON ?= python3
 JOBS ?= 2
+
+# one thread per ngspice run
+export OMP_NUM_THREADS = 1
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all install layouts rings test pytest signoff clean

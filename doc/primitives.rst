@@ -95,3 +95,78 @@ unreadable GDS or sidecar::
 
 The fault ``ring_segment_deleted`` in ``signoff/primitives.toml`` removes one
 side of every ring in a copy of the project. The check must report it open.
+
+``Pockets`` also takes ``pattern``, a string that names the device in each
+pocket from left to right. ``pattern="ABBA"`` gives a translinear pair with
+each finger in a pocket of its own and both devices centred on the same point,
+with ports DA, GA, SA, DB, GB and SB. The tracks of a device that has several
+pockets are joined by met1 columns left of the outer ring. With a PMOS flavour
+there is no deep n-well and no VDDA port. Each device then sits in an n-well
+of its own, 1.27 um from its neighbours, with an n-tap ring on its source, and
+the p-tap ring on VSSA encloses all the wells.
+
+Common-centroid pair
+--------------------
+
+``Pair(name, flavour, w, l, units=(n, n), dummies=1)`` draws devices A and B
+in two rows. Each row holds ``n`` fingers of each device, and the upper row is
+the lower one with A and B swapped. An even ``n`` gives ABBA order in the
+lower row, and an odd ``n`` alternates, so both centroids fall on the middle
+of the array in either case. Both rows share one bulk and have dummies at
+their ends. When you need the bulk of each device on its source, use
+``Pockets`` with a pattern instead.
+
+======================= ==========================================
+Port                    Net
+======================= ==========================================
+DA, GA, SA, DB, GB, SB  drain, gate and source of devices A and B
+B                       bulk, dummies and body taps
+======================= ==========================================
+
+Cascode mirror
+--------------
+
+``CascodeMirror(name, flavour, w, l, ratios, cascode_w, cascode_l)`` is an
+interdigitated mirror with a second row of cascode fingers above it, in the
+same order. Every gate of the lower row sits on IN, which is the drain of the
+reference's cascode, and every cascode gate sits on VC. The ports are IN,
+OUTk, VC, S and B. VC must leave the lower devices in saturation, so it is set
+at least one saturation voltage above the lower gate voltage plus the cascode's
+gate-source voltage.
+
+Binary-weighted mirror DAC
+--------------------------
+
+``Dac(name, flavour, w, l, weights=(1, 2, 4, 8), reference=2, outputs=1)``
+draws a current DAC whose output is (code + 1) LSB. Each weight, the
+always-on unit and the reference are mirror devices of identical fingers, and
+every finger has its own code switch and cascode in series. An LSB is two
+fingers, one in each of the two unit rows, and the upper unit row is the lower
+one reversed, so every device is centred on the middle of the array in both
+directions. The reference has ``reference`` fingers in each unit row.
+
+The switch and cascode rows follow their unit rows. Their sizes are set with
+``switch_w``, ``switch_l``, ``cascode_w`` and ``cascode_l``. With
+``outputs`` greater than one, each output gets its own set of weighted
+devices, all interleaved in the same array and all switched by the same code
+bits. This is how one DAC gives IB1, IB2 and IA2.
+
+A PMOS DAC (``flavour="pfet_01v8"``) can take its reference from the output
+of an NMOS DAC, as the Q DAC does from the f0 DAC. Its code inputs are active
+low.
+
+======================= ====================================================
+Port                    Net
+======================= ====================================================
+IN                      reference input; the gate of every unit finger
+OUT or OUTk             output drain of the cascodes
+D0 to D3 (D0B to D3B)   code bits, high (low) to switch on, NMOS (PMOS)
+ON                      gate of the always-on and reference switches,
+                        tied to the supply (NMOS) or ground (PMOS)
+VC                      cascode gate bias
+S                       unit sources
+B                       bulk of every row
+======================= ====================================================
+
+The weights must be 1, 2, 4 and so on. A weight list that is not binary, an
+empty list, or a reference, output or dummy count below one stops the build.

@@ -33,10 +33,11 @@ def test_pocket_count_below_one_fails(count):
         Pockets("pockets", count=count).check()
 
 
-def test_pockets_hold_nmos_only():
-    with pytest.raises(kit.ParameterError, match="NMOS"):
-        Pockets("pockets", flavour="pfet_01v8").check()
+def test_pockets_take_either_polarity():
+    Pockets("pockets", flavour="pfet_01v8", count=1).check()
     Pockets("pockets", flavour="nfet_01v8", count=1).check()
+    with pytest.raises(kit.ParameterError, match=r"^l = 0.345"):
+        Pockets("pockets", flavour="pfet_01v8_lvt", l=0.345).check()
 
 
 def test_pocket_sizes_are_checked():

@@ -1,15 +1,21 @@
 # Primitive generators and their test instances
+from .dac import Dac, spread
 from .guarded import Pockets, Ringed
 from .mirror import Mirror, interleave
 from .pair import CascodeMirror, Pair
 
-MIRROR_N11 = Mirror("mbalay_mirror_n11", flavour="nfet_01v8", w=2.0, l=4.0, ratios=(1, 1))
+MIRROR_N11 = Mirror("mbalay_mirror_n11", flavour="nfet_01v8", w=4.0, l=8.0, ratios=(8, 8))
 
 INSTANCES = [
     MIRROR_N11,
     Mirror("mbalay_mirror_p14", flavour="pfet_01v8", w=2.0, l=2.0, ratios=(1, 4)),
     Ringed("mbalay_mirror_n11_ring", MIRROR_N11, net="B"),
     Pockets("mbalay_pockets_n2", flavour="nfet_01v8_lvt", w=2.0, l=1.0, count=2),
-    Pair("mbalay_pair_n", flavour="nfet_01v8_lvt", w=2.0, l=1.0, units=(2, 2)),
+    Pockets("mbalay_pair_n_pockets", flavour="nfet_01v8_lvt", w=4.0, l=3.0, pattern="ABBA"),
+    Pockets("mbalay_pair_p_wells", flavour="pfet_01v8_lvt", w=4.0, l=3.0, pattern="ABBA"),
+    Pair("mbalay_pair_n", flavour="nfet_01v8_lvt", w=4.0, l=4.0, units=(4, 4)),
     CascodeMirror("mbalay_cascode_p12", flavour="pfet_01v8_lvt", w=2.0, l=2.0, ratios=(1, 2)),
+    Dac("mbalay_dac_n4", flavour="nfet_01v8", w=4.0, l=2.0, reference=2),
+    Dac("mbalay_dac_n4x3", flavour="nfet_01v8", w=4.0, l=2.0, reference=2, outputs=3),
+    Dac("mbalay_dac_p4", flavour="pfet_01v8", w=4.0, l=2.0, reference=2),
 ]

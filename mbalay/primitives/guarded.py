@@ -16,6 +16,10 @@ NWELL_OUT = 0.40
 NWELL_IN = 1.03
 NTAP_INSET = 0.82
 DNW_GAP = 2.50
+NWELL_OVER_TAP = 0.18
+NWELL_SPACE = 1.27
+NWELL_GAP = 0.60
+COLUMN_PITCH = 0.80
 
 
 def _check_name(name):
@@ -98,31 +102,51 @@ class Ringed:
 
 @dataclass
 class Pockets:
-    """NMOS devices, each in its own p-well pocket inside one deep n-well, bulk tied to source."""
+    """Devices each in a pocket of their own with bulk tied to source.
+
+    NMOS pockets are p-wells inside one deep n-well, PMOS pockets are separate n-wells. The pattern
+    names the device in each pocket from left to right ("ABBA" is a common-centroid pair); without
+    one, count devices 1, 2, ... each take one pocket."""
 
     name: str
     flavour: str = "nfet_01v8_lvt"
     w: float = 2.0
     l: float = 1.0
     count: int = 2
+    pattern: str = None
     kit: str = "sky130A"
 
     def check(self):
         _check_name(self.name)
         device = kit.check_flavour(self.flavour)
-        if device["polarity"] != "n":
-            raise kit.ParameterError(f"flavour = {self.flavour!r}: pockets hold NMOS devices only")
         kit.check_size("w", self.w, device["wmin"], self.flavour)
         kit.check_size("l", self.l, device["lmin"], self.flavour)
-        if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
-            raise kit.ParameterError(f"count = {self.count!r}: must be a whole number of 1 or more")
+        if self.pattern is None:
+            if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
+                raise kit.ParameterError(f"count = {self.count!r}: must be a whole number of 1 or more")
+        elif not isinstance(self.pattern, str) or not re.fullmatch(r"[A-Za-z0-9]+", self.pattern):
+            raise kit.ParameterError(f"pattern = {self.pattern!r}: must be letters or digits, one per pocket")
         kit.check_kit(self.kit)
         return self
 
     @property
+    def polarity(self):
+        return kit.FLAVOURS[self.flavour]["polarity"]
+
+    @property
+    def labels(self):
+        if self.pattern is None:
+            return [str(k) for k in range(1, self.count + 1)]
+        return list(self.pattern)
+
+    @property
+    def names(self):
+        return list(dict.fromkeys(self.labels))
+
+    @property
     def ports(self):
-        names = [f"{terminal}{k}" for k in range(1, self.count + 1) for terminal in ("D", "G", "S")]
-        return names + ["VDDA", "VSSA"]
+        names = [f"{terminal}{label}" for label in self.names for terminal in ("D", "G", "S")]
+        return names + (["VDDA", "VSSA"] if self.polarity == "n" else ["VSSA"])
 
     def children(self):
         return []
@@ -138,9 +162,10 @@ class Pockets:
         return [self.device_cell()]
 
     def netlist(self):
-        cards = [Mosfet(f"M{k}", self.flavour, f"D{k}", f"G{k}", f"S{k}", f"S{k}", self.w, self.l)
-                 for k in range(1, self.count + 1)]
-        return Subcircuit(self.name, self.ports, cards, f"{self.name}: {self.count} {self.flavour} in deep n-well pockets").text()
+        cards = [Mosfet(f"M{k}", self.flavour, f"D{x}", f"G{x}", f"S{x}", f"S{x}", self.w, self.l)
+                 for k, x in enumerate(self.labels, start=1)]
+        where = "deep n-well pockets" if self.polarity == "n" else "n-wells of their own"
+        return Subcircuit(self.name, self.ports, cards, f"{self.name}: {len(cards)} {self.flavour} in {where}").text()
 
     def assemble(self, mags):
         finger = read_finger(mags[self.device_cell()])
@@ -148,21 +173,28 @@ class Pockets:
         script = Script()
         script.add(f"cellname create {self.name}", f"load {self.name}", "snap internal")
         self._rings = []
+        nmos = self.polarity == "n"
 
-        # pockets side by side: device, its own p-tap ring, its well hole
+        # pockets side by side: device, its own tap ring, its well hole or well
         pocket = grow(body, POCKET_GAP)
-        hole = grow(pocket, TAP + WELL_GAP)
-        strip = 2 * NWELL_IN
-        pitch = kit.snap(hole[2] - hole[0] + strip)
+        if nmos:
+            hole = grow(pocket, TAP + WELL_GAP)
+            pitch = kit.snap(hole[2] - hole[0] + 2 * NWELL_IN)
+        else:
+            hole = grow(pocket, TAP + NWELL_OVER_TAP)
+            pitch = kit.snap(hole[2] - hole[0] + NWELL_SPACE)
         holes, centres = [], []
-        for k in range(self.count):
+        for k, label in enumerate(self.labels):
             x = k * pitch
             script.box(x + body[0], body[1], x + body[0], body[1])
             script.add(f"getcell {self.device_cell()}", f"identify device{k + 1}")
-            entry, centre = tap_ring(script, shift(pocket, x), "ptap", f"S{k + 1}", f"pocket{k + 1}")
+            kind = "ptap" if nmos else "ntap"
+            entry, centre = tap_ring(script, shift(pocket, x), kind, f"S{label}", f"pocket{k + 1}")
             self._rings.append(entry)
             holes.append(shift(hole, x))
             centres.append(centre)
+            if not nmos:
+                script.paint("nwell", shift(hole, x))
 
             # tie the source to the pocket ring
             source = shift(finger["source"], x)
@@ -170,45 +202,59 @@ class Pockets:
 
         # deep n-well, its n-well ring and strips, and the n-tap ring
         well = (holes[0][0] - NWELL_IN, holes[0][1] - NWELL_IN, holes[-1][2] + NWELL_IN, holes[-1][3] + NWELL_IN)
-        script.paint("dnwell", well)
-        for rect in sides(grow(well, -NWELL_IN), NWELL_IN + NWELL_OUT):
-            script.paint("nwell", rect)
-        for left, right in zip(holes, holes[1:]):
-            script.paint("nwell", (left[2], left[1], right[0], left[3]))
-        entry, ntap = tap_ring(script, grow(well, -NTAP_INSET), "ntap", "VDDA", "dnw")
-        self._rings.append(entry)
+        if nmos:
+            script.paint("dnwell", well)
+            for rect in sides(grow(well, -NWELL_IN), NWELL_IN + NWELL_OUT):
+                script.paint("nwell", rect)
+            for left, right in zip(holes, holes[1:]):
+                script.paint("nwell", (left[2], left[1], right[0], left[3]))
+            entry, ntap = tap_ring(script, grow(well, -NTAP_INSET), "ntap", "VDDA", "dnw")
+            self._rings.append(entry)
 
         # substrate ring around everything
-        guard = grow(well, NWELL_OUT + DNW_GAP)
+        guard = grow(well, NWELL_OUT + DNW_GAP) if nmos else grow(grow(well, -NWELL_IN), NWELL_GAP)
         entry, outer = tap_ring(script, guard, "ptap", "VSSA", "outer")
         self._rings.append(entry)
 
-        # route terminals out to the left on met2, one track each
+        # route terminals out to the left on met2, one track per pocket
         step = TRACK + TRACK_SPACE
-        edge = guard[0] - TAP - PORT_REACH
+        joined = 3 * sum(self.labels.count(label) > 1 for label in self.names)
+        edge = guard[0] - TAP - PORT_REACH - (joined + 1) * COLUMN_PITCH if joined else guard[0] - TAP - PORT_REACH
         low = guard[1] - TAP - TRACK_SPACE - TRACK / 2
         high = guard[3] + TAP + TRACK_SPACE + TRACK / 2
         tracks = {}
-        for k in range(self.count):
+        for k, label in enumerate(self.labels):
             x = k * pitch
             drain = shift(finger["drain"], x)
             gate = shift(finger["gate"], x)
-            tracks[f"D{k + 1}"] = self._drop(script, drain, low - k * step, edge)
+            tracks.setdefault(f"D{label}", []).append(self._drop(script, drain, low - k * step, edge))
             level = high + 2 * k * step
-            tracks[f"G{k + 1}"] = self._lift(script, gate, level, edge)
+            tracks.setdefault(f"G{label}", []).append(self._lift(script, gate, level, edge))
             ring_x = centres[k][2] - 3 * STRIP
-            tracks[f"S{k + 1}"] = self._tie(script, ring_x, centres[k][3], level + step, edge)
-        middle = (ntap[1] + ntap[3]) / 2
-        _via(script, ntap[0], middle)
-        script.paint("metal2", (edge, middle - TRACK / 2, ntap[0] + TRACK / 2, middle + TRACK / 2))
-        tracks["VDDA"] = middle
+            tracks.setdefault(f"S{label}", []).append(self._tie(script, ring_x, centres[k][3], level + step, edge))
 
-        # label ports
+        # join the tracks of a device that has several pockets with a met1 column left of the ring
+        column = guard[0] - TAP - PORT_REACH
+        for net, ys in tracks.items():
+            if len(ys) < 2:
+                continue
+            column -= COLUMN_PITCH
+            low_y, high_y = min(ys), max(ys)
+            script.paint("metal1", (column - STRIP / 2, low_y - VIA / 2 - VIA_OVER, column + STRIP / 2, high_y + VIA / 2 + VIA_OVER))
+            for y in ys:
+                _via(script, column, y)
+        if nmos:
+            middle = (ntap[1] + ntap[3]) / 2
+            _via(script, ntap[0], middle)
+            script.paint("metal2", (edge, middle - TRACK / 2, ntap[0] + TRACK / 2, middle + TRACK / 2))
+            tracks["VDDA"] = [middle]
+
+        # label ports on their lowest track
         for index, port in enumerate(self.ports, start=1):
             if port == "VSSA":
                 script.port(port, "metal1", (outer[0] - STRIP / 2, outer[1], outer[0] + STRIP / 2, outer[3]), index)
                 continue
-            y = tracks[port]
+            y = min(tracks[port])
             script.port(port, "metal2", (edge, y - TRACK / 2, edge + VIA, y + TRACK / 2), index)
         return script
 

@@ -52,7 +52,9 @@ class Pair(RowCell):
         return f"{self.name} {self.flavour} common-centroid pair, {self.units[0]} fingers per device and row"
 
     def rows(self):
-        order = interleave(list(self.units))
+        # an odd count alternates, and the swapped upper row brings both centroids to the middle
+        count = self.units[0]
+        order = interleave([count, count]) if count % 2 == 0 else [0, 1] * count
         rows = []
         for swap in (0, 1):
             fingers = [Finger()] * self.dummies

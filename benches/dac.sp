@@ -1,0 +1,39 @@
+* 4-bit NMOS mirror DAC, DNL over all 16 codes with the output at 0.9 V
+
+.param unit = 70n
+.param vc = 0.7
+
+Vdd vdd 0 {vdd}
+Iref vdd in dc {2 * unit}
+Von on 0 {vdd}
+Vc vc 0 {vc}
+Vout hold out 0
+Vterm hold 0 0.9
+Xdut in out d0 d1 d2 d3 on vc 0 0 mbalay_dac_n4
+
+* code bits at the supply, decoded from one swept source
+Vcode code 0 0
+Bd0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+Bd1 d1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bd2 d2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bd3 d3 0 V = {vdd} * floor((v(code) + 0.5) / 8)
+
+.control
+dc Vcode 0 15 1
+let iout = i(Vout)
+let lsb = (iout[15] - iout[0]) / 15
+let steps = iout[1,15] - iout[0,14]
+let dnl = steps / lsb - 1
+let dnl_lsb = vecmax(abs(dnl))
+let lsb_na = lsb * 1e9
+let zero_na = iout[0] * 1e9
+let full_na = iout[15] * 1e9
+let gain_error_pct = (lsb / 70e-9 - 1) * 100
+echo "dnl_lsb = $&dnl_lsb"
+echo "lsb_na = $&lsb_na"
+echo "zero_na = $&zero_na"
+echo "full_na = $&full_na"
+echo "gain_error_pct = $&gain_error_pct"
+print dnl
+.endc
+.end

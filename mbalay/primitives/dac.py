@@ -1,0 +1,107 @@
+# Binary-weighted mirror DAC
+from dataclasses import dataclass
+
+from .. import kit
+from .pair import check_count, check_name
+from .rows import Finger, Row, RowCell
+
+
+def spread(counts):
+    """Finger order that spreads every device evenly along a row."""
+    order, placed = [], [0] * len(counts)
+    total = sum(counts)
+    for slot in range(total):
+        lag = [(counts[i] * (slot + 1) / total - placed[i], -i) for i in range(len(counts)) if placed[i] < counts[i]]
+        chosen = -max(lag)[1]
+        placed[chosen] += 1
+        order.append(chosen)
+    return order
+
+
+@dataclass
+class Dac(RowCell):
+    """Unit mirrors of binary weight plus one always-on unit, each finger with its own switch and cascode.
+
+    Every weight is drawn as fingers split equally over two unit rows, the upper row the lower one
+    reversed, so all devices share the array's centre in both directions. The reference takes
+    `reference` fingers in each unit row."""
+
+    name: str
+    flavour: str = "nfet_01v8"
+    w: float = 1.0
+    l: float = 2.0
+    weights: tuple = (1, 2, 4, 8)
+    reference: int = 2
+    outputs: int = 1
+    switch_w: float = 1.0
+    switch_l: float = 0.5
+    cascode_w: float = 1.0
+    cascode_l: float = 1.0
+    dummies: int = 1
+    kit: str = "sky130A"
+
+    def check(self):
+        check_name(self.name)
+        device = kit.check_flavour(self.flavour)
+        for key in ("w", "switch_w", "cascode_w"):
+            kit.check_size(key, getattr(self, key), device["wmin"], self.flavour)
+        for key in ("l", "switch_l", "cascode_l"):
+            kit.check_size(key, getattr(self, key), device["lmin"], self.flavour)
+        weights = list(self.weights) if isinstance(self.weights, (list, tuple)) else None
+        if not weights:
+            raise kit.ParameterError(f"weights = {self.weights!r}: a DAC needs at least one bit")
+        if weights != [2 ** bit for bit in range(len(weights))]:
+            raise kit.ParameterError(f"weights = {self.weights!r}: not binary (1, 2, 4, ...)")
+        check_count("reference", self.reference)
+        check_count("outputs", self.outputs)
+        check_count("dummies", self.dummies)
+        kit.check_kit(self.kit)
+        return self
+
+    @property
+    def polarity(self):
+        return kit.FLAVOURS[self.flavour]["polarity"]
+
+    @property
+    def bits(self):
+        return [f"D{bit}" if self.polarity == "n" else f"D{bit}B" for bit in range(len(self.weights))]
+
+    @property
+    def outs(self):
+        return ["OUT"] if self.outputs == 1 else [f"OUT{k}" for k in range(1, self.outputs + 1)]
+
+    @property
+    def ports(self):
+        return ["IN"] + self.outs + self.bits + ["ON", "VC", "S", "B"]
+
+    def title(self):
+        weights = ", ".join(str(weight) for weight in self.weights)
+        return (f"{self.name} {self.flavour} mirror DAC, weights {weights} and one always-on unit, "
+                f"{self.outputs} output(s), reference {2 * self.reference} fingers")
+
+    def units(self):
+        """Devices as (name, switch gate, drain, fingers per unit row)."""
+        units = [("R", "ON", "IN", self.reference)]
+        for out in self.outs:
+            tag = f"_{out[3:]}" if self.outputs > 1 else ""
+            units.append((f"U{tag}", "ON", out, 1))
+            for bit, weight in zip(self.bits, self.weights):
+                units.append((f"B{bit[1:]}{tag}", bit, out, weight))
+        return units
+
+    def rows(self):
+        units = self.units()
+        order = spread([count for *_, count in units])
+        ends = [Finger()] * self.dummies
+        rows = []
+        for line in (order, order[::-1]):
+            bottom, switch, cascode = [], [], []
+            for index in line:
+                unit, gate, drain, _ = units[index]
+                bottom.append(Finger("IN", "S", f"X{unit}"))
+                switch.append(Finger(gate, f"X{unit}", f"Y{unit}"))
+                cascode.append(Finger("VC", f"Y{unit}", drain))
+            rows += [Row(self.flavour, self.w, self.l, ends + bottom + ends, "B"),
+                     Row(self.flavour, self.switch_w, self.switch_l, ends + switch + ends, "B"),
+                     Row(self.flavour, self.cascode_w, self.cascode_l, ends + cascode + ends, "B")]
+        return rows
