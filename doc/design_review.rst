@@ -12,10 +12,11 @@ turn out wrong when its part runs the shortest simulation that would show it.
 Every row gives the failing case, the fix (for the R rows, the change now in
 *mbalay architecture*, section named; for the S rows, the proposed one), and
 the test or run that covers it. No limit of the specification was eased to
-close any row. So far the project holds only the interdigitated current mirror
-primitive (``benches/mirror.sp``, ``signoff/primitives.toml``), which covers
-none of these findings, so each row names the part that will bring its test
-and stays open until that part lands.
+close any row. So far the project holds the primitives of ``signoff/primitives.toml``
+(mirrors, guard rings and pockets, the translinear pair, the cascode mirror and
+the mirror DAC). They give the cells the parts that R5, R6 and R8 ask for, but
+no cell is built yet, so every row names the part that will bring its test and
+stays open until that part lands.
 
 Severity has the meaning given in *Design review of the mbalay plan*: **H**
 fails a binding row at a CI corner (tt, ss hot, ff cold) or breaks the block;
@@ -66,14 +67,14 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - With every PMOS cascoded but not the NMOS, the loop's NMOS output device drains into a VDDA-referenced diode; its gds of about 0.2 uS passes 10 nA per 50 mV per CCCII, both CCCIIs add at f0 (2.24 times at LP), and the 1:8 output turns this into 110 to 172 nA at the LP pin (tt and ss 85 C) against 100 nA.
      - H
      - Cascodes both ways: a drain on a VDDA diode gets a VSSA-referenced cascode and the reverse. Ripple budget of 12.5 nA at core scale, at most 30 nS from VDDA to the Z outputs of each CCCII and of the MO-CCCA (*mbalay architecture*, The CCCII(±) and Budgets).
-     - The CCCII cell (``signoff/cccii.toml``) and the MO-CCCA cell (``signoff/mocca.toml``): a VDDA transadmittance row from 10 kHz to 1 MHz at every corner; then the ripple bench on the biquad schematic before layout.
+     - The CCCII cell (``signoff/cccii.toml``) and the MO-CCCA cell (``signoff/mocca.toml``): a VDDA transadmittance row from 10 kHz to 1 MHz at every corner; then the ripple bench on the biquad schematic before layout. The cascode mirror primitive (``mbalay_cascode_p12``) gives the cascode row in the mirror's own finger order.
      - open
    * - R6
      - Q falls below its window at f0 code 0.
      - The MO-CCCA output driving C1 had a fixed 2 uA bias. At code 0 Rx is about 190 kOhm, and the 1.6 MOhm of an uncascoded sink plus 40 nA of DC imbalance (2 IB is 140 nA) gave Q of 0.78, 0.81 and 0.73 at tt, ss and ff against the 0.85 minimum; the CCCIIs alone reached only 0.88.
      - H
      - IA1 and IA2 come from the f0 DAC, so they scale with IB and K keeps its ratio at every f0 code; both halves of every output driving C1 or C2 are cascoded (*mbalay architecture*, Bias and reference).
-     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list).
+     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list). The DAC primitive draws several matched, cascoded outputs from one array (``mbalay_dac_n4x3``) and a PMOS DAC fed from another DAC's output (row ``dac_p4_dnl``).
      - open
    * - R7
      - A PTAT bias over-corrects Rx.
@@ -87,7 +88,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Thirty tt_mm samples (seeds 1 to 30) at code 8, with only the CCCIIs mismatched: loop 4/1 and copies 16/1 gave mean Q 0.943, sigma 0.074 and minimum 0.805; 8/2 and 25/2 gave a maximum of 1.172; copies of 16/4 and 50/4 doubled nominal Q through excess phase. A copy at gm/ID 22 with sigma(Vt) of 3.9 mV is off by about 9 %.
      - H
      - Only the loop devices run near gm/ID 20; copies and mirrors are sized for matching by area, each copy's sigma below 1.5 %, within the headroom rule; sigma(Q) budget of 4 % for both cells together (*mbalay architecture*, The CCCII(±)).
-     - The CCCII cell (``signoff/cccii.toml``): a Z-copy mismatch row; then the biquad ac bench with 30 samples at each sizing step, and row ``q_unity_mc``.
+     - The CCCII cell (``signoff/cccii.toml``): a Z-copy mismatch row; then the biquad ac bench with 30 samples at each sizing step, and row ``q_unity_mc``. The translinear pair and mirror sizes by area, with the sigma of each size tried, are in *Sizing the primitives for matching*.
      - open
    * - R9
      - Full scale overdrives the low codes, and class-A bias sags when cold.
