@@ -116,28 +116,28 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - For the biquad the shortest bench is ``power``, one operating point against a 200 uA maximum. At ss, -40 C, 1.62 V, where headroom is least, a MO-CCCA, DAC cascode or output stage leaving saturation lowers the supply current and the row passes, while f0, Q, span and ripple go unmeasured; the slow CI corner is hot, so nothing else covers this case.
      - M
      - Proposed: run every non-stretch row of each block's limits and the derived cell rows at all four crossings on the extracted block before release 3 (*mbalay architecture*, Studies).
-     - The crossings study.
+     - The crossings study, by the rule in *Biquad benches and studies* (Crossings); pending row ``study:crossings_all_rows``.
      - open
    * - S2
      - The aggressor has no stated strength, so a feeble one passes.
      - The only check on the aggressor is a non-zero ``aggressor_pct``. A hundred small inverters of 2 fF each at 1.8 V and 10 MHz draw 3.6 uA on average, under 1 uV across the 0.2 Ohm bond wire: non-zero, so ``ripple`` passes whatever the ground, substrate and ring design, while a busy microcontroller draws about a thousand times more.
      - M
      - Proposed: state the mean current, peak current and edge time the aggressor must draw from VDDD, taken from a named microcontroller figure; the bench measures them and fails when they fall short (*mbalay architecture*, Testbenches).
-     - The ripple bench, with the aggressor cell.
+     - The ripple bench with the aggressor cell, by the rule in *Biquad benches and studies* (Aggressor strength); pending row ``biquad:aggressor_strength``.
      - open
    * - S3
      - The ripple bench names no codes, so it can pass at mid code and fail elsewhere.
      - The ``ripple`` row is not limited to any code and the bench sets none, so it runs at f0 code 8 and Q = 1. Bias currents at code 15 are 16/9 of those at code 8 and output conductances follow, so 0.6 % at code 8 becomes about 1.07 % at code 15, over 1 %; at low Q codes an error at the MO-CCCA input reaches LP with gain K, four times larger at K = 4.
      - H
      - Proposed: the AC ripple sweep at f0 codes 0, 8 and 15 with every Q code, the transient at the worst combination, and ``lp_pct`` the largest figure (*mbalay architecture*, Testbenches and Budgets).
-     - The ripple bench.
+     - The ripple bench, by the rule in *Biquad benches and studies* (Ripple codes); pending row ``biquad:ripple_codes``.
      - open
    * - S4
      - No row checks the gain of any output, and HP and BS appear in no row.
      - If the HP or BS output stage loses headroom at ss, 1.62 V and its gain halves, sign-off still passes, since the rows read only BP f0 and Q, LP ripple, supply current and area. An LP stage at half gain also halves its ripple current, and ``lp_pct`` divides by a fixed 10 uA, so the faulty block scores better. The transfer-function study compares all five outputs but has no limit, no corners and no extracted netlist.
      - M
      - Proposed: derived biquad rows for the passband gain and sign of all five outputs and for the BS notch depth, on the extracted block at every corner and crossing (*mbalay architecture*, Testbenches and Studies).
-     - The biquad ac bench, with gain rows in ``signoff/biquad.toml``, run also in the crossings study.
+     - The biquad ac bench, with gain rows in ``signoff/biquad.toml``, run also in the crossings study, by the rule in *Biquad benches and studies* (Output gains); pending row ``biquad:output_gain``.
      - open
 
 Each later part that builds a finding's test adds it and updates that row:

@@ -170,3 +170,59 @@ B                       bulk of every row
 
 The weights must be 1, 2, 4 and so on. A weight list that is not binary, an
 empty list, or a reference, output or dummy count below one stops the build.
+
+MiM capacitor array
+-------------------
+
+``MimArray(name, units=(n1, n2, ...), rows, w=15, l=15, ring=2)`` draws two or
+more capacitors from units of ``sky130_fd_pr__cap_mim_m3_1``, each unit made by
+Magic's generator at ``w`` x ``l`` um. Each capacitor fills whole columns of
+``rows`` units, and the columns are ordered as a palindrome, so every
+capacitor is centred on the middle of the array (ABBA for two capacitors of
+two columns each). At most one capacitor may have an odd number of columns.
+The biquad's pair is ``units=(44, 44), rows=11``, eight columns of eleven
+units. A planted fault that draws C1 at half size uses ``units=(22, 44)``.
+
+Units sit 16.895 um apart in x and 15.89 um in y, the closest that the
+capacitor, via3 and wide-met4 spacing rules allow with 0.05 um to spare. The
+generator's own array pitch is 18.06 x 17.0 um. A ring of narrow dummy
+capacitors, ``ring`` um wide (2 um by default), surrounds the array. At the
+sides the dummies keep the column spacing, and at the ends they sit 1.4 um
+from the array, where each column's riser via lands. Every dummy has its top
+plate tied to the bottom plate.
+
+All bottom plates sit on one met3 sheet, the port BOT, which covers the whole
+array and its ring. The top plates of a column are joined on met4. Each
+column rises on met5 to its capacitor's met4 bus. The bus of C1 runs above the
+array and the bus of C2 below it, so the two capacitors see the same routing.
+Further capacitors take further buses outward, alternating top and bottom.
+
+========= =========================================
+Port      Net
+========= =========================================
+Ck        top plate of capacitor k (met4 bus)
+BOT       bottom plates and dummies (met3 sheet)
+========= =========================================
+
+The space under the met3 sheet is free. You may place devices there and route
+on li, met1 and met2, because the sheet is grounded and shields them from the
+top plates. Via2 up to the sheet may only carry BOT, and it must stay 0.1 um
+from the edge of every capacitor (rule capm.8). Nothing may use met3, met4 or
+met5 inside the array outline.
+
+The extracted test instances give these values (``signoff sim
+signoff/primitives.toml mimcap``, extracted netlists):
+
+================== ========== ========== ========== ============
+Instance           Corner     C1, pF     C2, pF     C1/C2 - 1
+================== ========== ========== ========== ============
+mbalay_mim_2x20p   tt         21.236     21.234     0.011 %
+mbalay_mim_2x20p   ss         23.842     23.840     0.009 %
+mbalay_mim_2x20p   ff         18.789     18.787     0.012 %
+mbalay_mim_4p      tt         3.869      3.867      0.053 %
+================== ========== ========== ========== ============
+
+Each unit is 461.4 fF by the kit's figures (2.00 fF/um2 and 0.19 fF/um), so
+the 44 units of C1 give 20.30 pF. The remaining 0.93 pF at tt comes from the
+met4 columns, risers and bus over the grounded sheet. The array with its ring
+and buses is 27 109 um2 (``mbalay_mim_2x20p.area_um2``).

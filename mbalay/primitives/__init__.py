@@ -1,6 +1,7 @@
 # Primitive generators and their test instances
 from .dac import Dac, spread
 from .guarded import Pockets, Ringed
+from .mimcap import MimArray
 from .mirror import Mirror, interleave
 from .pair import CascodeMirror, Pair
 
@@ -18,4 +19,6 @@ INSTANCES = [
     Dac("mbalay_dac_n4", flavour="nfet_01v8", w=4.0, l=2.0, reference=2),
     Dac("mbalay_dac_n4x3", flavour="nfet_01v8", w=4.0, l=2.0, reference=2, outputs=3),
     Dac("mbalay_dac_p4", flavour="pfet_01v8", w=4.0, l=2.0, reference=2),
+    MimArray("mbalay_mim_4p", units=(8, 8), rows=4),
+    MimArray("mbalay_mim_2x20p", units=(44, 44), rows=11),
 ]

@@ -27,3 +27,11 @@ no GDS is kept in the repository.
 | `overlapping` | a closed ring that overlaps the guarded region (misplaced) |
 | `open_then_closed`, `closed_then_open` | two rings, one open, in both orders |
 | `truncated.gds`, `garbled`, `no_guard`, `no_rings`, `other_cell` | unreadable inputs, each a failure |
+
+## Bench stand-ins
+
+`standins.sp` is hand-written. It holds behavioural subcircuits under the
+names of the test instances, each with a parameter that sets a known error:
+a mirror ratio, a diode mismatch, or an MSB that is `err` LSB heavy. The bench
+tests run each deck in `benches/` on these stand-ins and compare the printed
+figure with the value worked out by hand, for errors of both signs.
