@@ -1,22 +1,25 @@
 * 4-bit NMOS mirror DAC, DNL over all 16 codes with the output at 0.9 V
 
 .param unit = 70n
-.param vc = 0.7
+.param vc = 0.75
 
 Vdd vdd 0 {vdd}
 Iref vdd in dc {2 * unit}
-Von on 0 {vdd}
 Vc vc 0 {vc}
 Vout hold out 0
 Vterm hold 0 0.9
-Xdut in out d0 d1 d2 d3 on vc 0 0 mbalay_dac_n4
+Xdut in out d0 d1 d2 d3 d0b d1b d2b d3b vc 0 0 mbalay_dac_n4
 
-* code bits at the supply, decoded from one swept source
+* code bits and their complements at the supply, decoded from one swept source
 Vcode code 0 0
 Bd0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
 Bd1 d1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 Bd2 d2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
 Bd3 d3 0 V = {vdd} * floor((v(code) + 0.5) / 8)
+Bd0b d0b 0 V = {vdd} - v(d0)
+Bd1b d1b 0 V = {vdd} - v(d1)
+Bd2b d2b 0 V = {vdd} - v(d2)
+Bd3b d3b 0 V = {vdd} - v(d3)
 
 .control
 dc Vcode 0 15 1

@@ -4,22 +4,26 @@
 
 Vdd vdd 0 {vdd}
 Iref vdd in dc {2 * unit}
-Vc vc 0 0.7
+Vc vc 0 0.75
 Vhigh high 0 {vdd}
-Xf0 in qin high 0 0 0 high vc 0 0 mbalay_dac_n4
+Xf0 in qin high 0 0 0 0 high high high vc 0 0 mbalay_dac_n4
 
-* PMOS DAC, bits active low, output held at 0.9 V
+* PMOS DAC, output held at 0.9 V
 Vcp vcp 0 {vdd - 1.1}
 Vout out hold 0
 Vterm hold 0 0.9
-Xdut qin out d0b d1b d2b d3b 0 vcp vdd vdd mbalay_dac_p4
+Xdut qin out d0 d1 d2 d3 d0b d1b d2b d3b vcp vdd vdd mbalay_dac_p4
 
-* active-low code bits, decoded from one swept source
+* code bits and their complements at the supply, decoded from one swept source
 Vcode code 0 0
-Bd0 d0b 0 V = {vdd} * (1 - (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2)))
-Bd1 d1b 0 V = {vdd} * (1 - (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4)))
-Bd2 d2b 0 V = {vdd} * (1 - (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8)))
-Bd3 d3b 0 V = {vdd} * (1 - floor((v(code) + 0.5) / 8))
+Bd0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+Bd1 d1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bd2 d2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bd3 d3 0 V = {vdd} * floor((v(code) + 0.5) / 8)
+Bd0b d0b 0 V = {vdd} - v(d0)
+Bd1b d1b 0 V = {vdd} - v(d1)
+Bd2b d2b 0 V = {vdd} - v(d2)
+Bd3b d3b 0 V = {vdd} - v(d3)
 
 .control
 dc Vcode 0 15 1

@@ -74,7 +74,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - The MO-CCCA output driving C1 had a fixed 2 uA bias. At code 0 Rx is about 190 kOhm, and the 1.6 MOhm of an uncascoded sink plus 40 nA of DC imbalance (2 IB is 140 nA) gave Q of 0.78, 0.81 and 0.73 at tt, ss and ff against the 0.85 minimum; the CCCIIs alone reached only 0.88.
      - H
      - IA1 and IA2 come from the f0 DAC, so they scale with IB and K keeps its ratio at every f0 code; both halves of every output driving C1 or C2 are cascoded (*mbalay architecture*, Bias and reference).
-     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list). The DAC primitive draws several matched, cascoded outputs from one array (``mbalay_dac_n4x3``) and a PMOS DAC fed from another DAC's output (row ``dac_p4_dnl``).
+     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list). The DAC primitive draws several matched, cascoded outputs from one array (``mbalay_dac_n4x3``, row ``dac_outputs_match``) and a PMOS DAC fed from another DAC's output (row ``dac_p4_dnl``).
      - open
    * - R7
      - A PTAT bias over-corrects Rx.

@@ -139,37 +139,53 @@ Binary-weighted mirror DAC
 
 ``Dac(name, flavour, w, l, weights=(1, 2, 4, 8), reference=2, outputs=1)``
 draws a current DAC whose output is (code + 1) LSB. Each weight, the
-always-on unit and the reference are mirror devices of identical fingers, and
-every finger has its own code switch and cascode in series. An LSB is two
-fingers, one in each of the two unit rows, and the upper unit row is the lower
-one reversed, so every device is centred on the middle of the array in both
-directions. The reference has ``reference`` fingers in each unit row.
+always-on unit and the reference are mirror devices of identical fingers. An
+LSB is two fingers, one in each of the two unit rows, and the upper unit row
+is the lower one reversed, so every device is centred on the middle of the
+array in both directions. The reference has ``reference`` fingers in each unit
+row.
 
-The switch and cascode rows follow their unit rows. Their sizes are set with
-``switch_w``, ``switch_l``, ``cascode_w`` and ``cascode_l``. With
-``outputs`` greater than one, each output gets its own set of weighted
-devices, all interleaved in the same array and all switched by the same code
-bits. This is how one DAC gives IB1, IB2 and IA2.
+The code switches act on the gates. While a bit is on, a pass device connects
+its units' gates to IN, and while it is off a second device holds them at S,
+so the units carry no current. All units of one output therefore share one
+drain node and one row of cascode fingers, in the same order as the units.
+The reference has its own cascode, and IN is the drain of that cascode. The
+switch row sits between the two unit rows. Set the sizes with ``switch_w``,
+``switch_l``, ``cascode_w`` and ``cascode_l``.
 
-A PMOS DAC (``flavour="pfet_01v8"``) can take its reference from the output
-of an NMOS DAC, as the Q DAC does from the f0 DAC. Its code inputs are active
-low.
+With ``outputs`` greater than one, each output gets its own set of weighted
+devices, all interleaved in the same array and switched by the same gate
+lines. This is how one DAC gives IB1, IB2 and IA2. A PMOS DAC
+(``flavour="pfet_01v8"``) can take its reference from the output of an NMOS
+DAC, as the Q DAC does from the f0 DAC.
 
 ======================= ====================================================
 Port                    Net
 ======================= ====================================================
-IN                      reference input; the gate of every unit finger
-OUT or OUTk             output drain of the cascodes
-D0 to D3 (D0B to D3B)   code bits, high (low) to switch on, NMOS (PMOS)
-ON                      gate of the always-on and reference switches,
-                        tied to the supply (NMOS) or ground (PMOS)
+IN                      reference input, drain of the reference cascode
+OUT or OUTk             output, drain of the output's cascodes
+D0 to D3                code bits, high to switch a bit on
+D0B to D3B              their complements
 VC                      cascode gate bias
 S                       unit sources
 B                       bulk of every row
 ======================= ====================================================
 
+Both polarities take the same code: a bit is on while Dk is high and DkB is
+low. The register must drive both, because the DAC holds no inverters.
+
+VC sets the unit drains. The cascode of an output carries from 1 to 16 LSB,
+so its source falls by about 90 mV from code 0 to code 15. With VC = 0.7 V
+at tt the output's unit drains sit at 0.253 V at code 0 and 0.167 V at code
+15, and the unit current at code 0 is 2.5 % above the mean LSB, a systematic
+DNL of 0.015 LSB. The benches use VC = 0.75 V, which keeps every unit drain
+at 0.169 V or more at tt, ss and ff (schematic operating points of the
+``dac`` bench), above the 4 UT + 50 mV that the headroom rule asks.
+
 The weights must be 1, 2, 4 and so on. A weight list that is not binary, an
 empty list, or a reference, output or dummy count below one stops the build.
+The 4-bit test DAC with one output is 3 755 um2 and with three outputs
+10 371 um2, most of it met2 tracks and their joins.
 
 MiM capacitor array
 -------------------

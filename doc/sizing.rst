@@ -82,20 +82,23 @@ DAC unit
 ``mbalay_dac_n4`` is nfet_01v8 with an LSB of two fingers at 35 nA each. The
 figure is ``dac.dnl_lsb``, the worst DNL over all 16 codes in each sample.
 These runs are ``signoff sim signoff/primitives.toml dac --corner tt
---schematic`` with 30 samples, on the schematic netlist.
+--schematic`` with 30 samples, on the schematic netlist of the gate-switched
+DAC.
 
 === === ======== ============= ==========
 W   L   Finger   Worst DNL of  Sigma of
 um  um  um2      30, LSB       DNL, LSB
 === === ======== ============= ==========
-1   2   2        0.504         0.115
-4   2   8        0.218         0.050
-3   3   9        0.204         0.047
-2   4   8        0.219         0.050
-1   8   8        0.216         0.049
-2   8   16       0.148         0.034
+1   2   2        0.465         0.089
+4   2   8        0.203         0.039
+2   4   8        0.203         0.039
+1   8   8        0.200         0.038
+3   3   9        0.190         0.036
+2   8   16       0.137         0.026
 === === ======== ============= ==========
 
 Here the sigma follows the square root of the finger area, and the finger's
 shape does not matter. The test instance is W 4 L 2, the shortest finger of
-8 um2, which keeps the rows short.
+8 um2, which keeps the rows short. After extraction (``signoff sim
+signoff/primitives.toml dac``) its worst DNL over the 30 samples is
+0.222 LSB, against 0.5 LSB for ``dac_dnl_mc``.

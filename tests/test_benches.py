@@ -89,3 +89,11 @@ def test_missing_cell_gives_no_figure(tmp_path):
     (tmp_path / "broken.sp").write_text(deck)
     broken = subprocess.run(["ngspice", "-b", str(tmp_path / "broken.sp")], capture_output=True, text=True, timeout=60)
     assert not re.search(r"^offset_mv = [-\d.]", broken.stdout, re.MULTILINE)
+
+
+@pytest.mark.parametrize("err", [0.02, -0.01])
+def test_dac_outputs_match_at_code_eight(tmp_path, err):
+    _, figures = run("dac_outputs", tmp_path, {"Xdut": {"err": err}})
+    assert figures["match_12_pct"] == pytest.approx(100 * err, abs=1e-6)
+    assert figures["match_32_pct"] == pytest.approx(-100 * err, abs=1e-6)
+    assert figures["code8_na"] == pytest.approx(9 * 70, abs=1e-3)

@@ -124,9 +124,11 @@ def test_dac_unit_rows_share_the_centre():
     dac = Dac("dac", reference=3, outputs=2).check()
     units = [row for row in dac.rows() if row.l == dac.l]
     assert len(units) == 2
-    rows = [[finger.drain for finger in row.fingers] for row in units]
+    rows = [[(finger.gate, finger.drain) if not finger.dummy else None for finger in row.fingers] for row in units]
     middle = ((len(rows[0]) - 1) / 2, 0.5)
-    for device in {name for row in rows for name in row if name}:
+    devices = {name for row in rows for name in row if name}
+    assert len(devices) == 1 + 2 * 5
+    for device in devices:
         assert centroid(rows, device) == pytest.approx(middle), device
 
 
@@ -137,21 +139,28 @@ def test_spread_places_each_device_its_count():
 
 def test_dac_fingers_follow_the_weights():
     dac = Dac("dac", weights=(1, 2, 4, 8), reference=2).check()
-    text = dac.netlist()
-    drains = [card[1] for card in cards(text)]
-    units = [card for card in cards(text) if card[2] == "IN" and card[3] == "S"]
+    found = cards(dac.netlist())
+    units = [card for card in found if card[3] == "S" and card[1] in ("XR", "XO")]
     assert len(units) == 2 * (2 + 1 + 15)
-    cascodes = [card for card in cards(text) if card[2] == "VC"]
-    assert sum(card[1] == "OUT" for card in cascodes) == 2 * 16
-    assert sum(card[1] == "IN" for card in cascodes) == 2 * 2
-    for bit, weight in zip(dac.bits, dac.weights):
-        assert sum(card[2] == bit for card in cards(text)) == 2 * weight
-    assert "OUT" in drains
+    assert sum(card[1] == "XR" and card[2] == "IN" for card in units) == 2 * 2
+    for bit, weight in enumerate(dac.weights):
+        assert sum(card[2] == f"G{bit}" for card in units) == 2 * weight
+    cascodes = [card for card in found if card[2] == "VC"]
+    assert sum(card[1] == "OUT" and card[3] == "XO" for card in cascodes) == 2 * 16
+    assert sum(card[1] == "IN" and card[3] == "XR" for card in cascodes) == 2 * 2
+
+
+def test_dac_switches_pass_in_or_hold_the_gates():
+    for flavour, on, off in (("nfet_01v8", "D2", "D2B"), ("pfet_01v8", "D2B", "D2")):
+        found = cards(Dac("dac", flavour=flavour).check().netlist())
+        switches = [card[1:4] for card in found if card[1] == "G2"]
+        assert sorted(switches) == sorted([["G2", on, "IN"], ["G2", off, "S"]]), flavour
 
 
 def test_dac_ports():
-    assert Dac("dac").ports == ["IN", "OUT", "D0", "D1", "D2", "D3", "ON", "VC", "S", "B"]
-    assert Dac("dac", flavour="pfet_01v8").ports[2:6] == ["D0B", "D1B", "D2B", "D3B"]
+    ports = ["IN", "OUT", "D0", "D1", "D2", "D3", "D0B", "D1B", "D2B", "D3B", "VC", "S", "B"]
+    assert Dac("dac").ports == ports
+    assert Dac("dac", flavour="pfet_01v8").ports == ports
     assert Dac("dac", outputs=3).ports[1:4] == ["OUT1", "OUT2", "OUT3"]
 
 

@@ -20,11 +20,12 @@ def spread(counts):
 
 @dataclass
 class Dac(RowCell):
-    """Unit mirrors of binary weight plus one always-on unit, each finger with its own switch and cascode.
+    """Unit mirrors of binary weight plus one always-on unit, switched at the gate and cascoded.
 
     Every weight is drawn as fingers split equally over two unit rows, the upper row the lower one
     reversed, so all devices share the array's centre in both directions. The reference takes
-    `reference` fingers in each unit row."""
+    `reference` fingers in each unit row. A bit's gates are passed IN while it is on and held at S
+    while it is off, so the units of one output share their cascodes."""
 
     name: str
     flavour: str = "nfet_01v8"
@@ -64,7 +65,7 @@ class Dac(RowCell):
 
     @property
     def bits(self):
-        return [f"D{bit}" if self.polarity == "n" else f"D{bit}B" for bit in range(len(self.weights))]
+        return [f"D{bit}" for bit in range(len(self.weights))]
 
     @property
     def outs(self):
@@ -72,7 +73,7 @@ class Dac(RowCell):
 
     @property
     def ports(self):
-        return ["IN"] + self.outs + self.bits + ["ON", "VC", "S", "B"]
+        return ["IN"] + self.outs + self.bits + [f"{bit}B" for bit in self.bits] + ["VC", "S", "B"]
 
     def title(self):
         weights = ", ".join(str(weight) for weight in self.weights)
@@ -80,28 +81,33 @@ class Dac(RowCell):
                 f"{self.outputs} output(s), reference {2 * self.reference} fingers")
 
     def units(self):
-        """Devices as (name, switch gate, drain, fingers per unit row)."""
-        units = [("R", "ON", "IN", self.reference)]
+        """Devices as (gate, drain node, output, fingers per unit row)."""
+        units = [("IN", "XR", "IN", self.reference)]
         for out in self.outs:
-            tag = f"_{out[3:]}" if self.outputs > 1 else ""
-            units.append((f"U{tag}", "ON", out, 1))
-            for bit, weight in zip(self.bits, self.weights):
-                units.append((f"B{bit[1:]}{tag}", bit, out, weight))
+            node = f"XO{out[3:]}"
+            units.append(("IN", node, out, 1))
+            for bit, weight in enumerate(self.weights):
+                units.append((f"G{bit}", node, out, weight))
         return units
+
+    def switches(self):
+        """Per bit, a pass device from IN and a device that holds the gates at S while the bit is off."""
+        fingers = []
+        for bit in self.bits:
+            on, off = (bit, f"{bit}B") if self.polarity == "n" else (f"{bit}B", bit)
+            fingers += [Finger(on, "IN", f"G{bit[1:]}"), Finger(off, "S", f"G{bit[1:]}")]
+        return fingers
 
     def rows(self):
         units = self.units()
         order = spread([count for *_, count in units])
         ends = [Finger()] * self.dummies
-        rows = []
+        halves = []
         for line in (order, order[::-1]):
-            bottom, switch, cascode = [], [], []
-            for index in line:
-                unit, gate, drain, _ = units[index]
-                bottom.append(Finger("IN", "S", f"X{unit}"))
-                switch.append(Finger(gate, f"X{unit}", f"Y{unit}"))
-                cascode.append(Finger("VC", f"Y{unit}", drain))
-            rows += [Row(self.flavour, self.w, self.l, ends + bottom + ends, "B"),
-                     Row(self.flavour, self.switch_w, self.switch_l, ends + switch + ends, "B"),
-                     Row(self.flavour, self.cascode_w, self.cascode_l, ends + cascode + ends, "B")]
-        return rows
+            bottom = [Finger(units[index][0], "S", units[index][1]) for index in line]
+            cascode = [Finger("VC", units[index][1], units[index][2]) for index in line]
+            halves.append((Row(self.flavour, self.w, self.l, ends + bottom + ends, "B"),
+                           Row(self.flavour, self.cascode_w, self.cascode_l, ends + cascode + ends, "B")))
+        switch = Row(self.flavour, self.switch_w, self.switch_l, ends + self.switches() + ends, "B")
+        (unit_low, cascode_low), (unit_high, cascode_high) = halves
+        return [cascode_low, unit_low, switch, unit_high, cascode_high]

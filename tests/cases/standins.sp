@@ -19,13 +19,21 @@ Rb DB SB {400k * (1 + err)}
 .ends mbalay_pair_n
 
 * 4-bit DAC of 70 nA steps, the MSB scaled to 8 + err steps
-.subckt mbalay_dac_n4 IN OUT D0 D1 D2 D3 ON VC S B err=0 lsb=70n
+.subckt mbalay_dac_n4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 lsb=70n
 Rin IN S 1meg
-Bout OUT S I = {lsb} * (1 + (v(D0) > 0.9) + 2 * (v(D1) > 0.9) + 4 * (v(D2) > 0.9) + (8 + err) * (v(D3) > 0.9))
+Bout OUT S I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + (8 + err) * (v(D3, D3B) > 0))
 .ends mbalay_dac_n4
 
-* PMOS DAC sourcing from S, bits active low
-.subckt mbalay_dac_p4 IN OUT D0B D1B D2B D3B ON VC S B err=0 lsb=70n
+* PMOS DAC sourcing from S, each bit on while D is high and DB low
+.subckt mbalay_dac_p4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 lsb=70n
 Rin S IN 1meg
-Bout S OUT I = {lsb} * (1 + (v(D0B) < 0.9) + 2 * (v(D1B) < 0.9) + 4 * (v(D2B) < 0.9) + (8 + err) * (v(D3B) < 0.9))
+Bout S OUT I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + (8 + err) * (v(D3, D3B) > 0))
 .ends mbalay_dac_p4
+
+* 3-output DAC, output 1 scaled by 1 + err and output 3 by 1 - err
+.subckt mbalay_dac_n4x3 IN OUT1 OUT2 OUT3 D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 lsb=70n
+Rin IN S 1meg
+Bout1 OUT1 S I = (1 + err) * {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + 8 * (v(D3, D3B) > 0))
+Bout2 OUT2 S I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + 8 * (v(D3, D3B) > 0))
+Bout3 OUT3 S I = (1 - err) * {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + 8 * (v(D3, D3B) > 0))
+.ends mbalay_dac_n4x3

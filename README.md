@@ -37,7 +37,7 @@ signed off.
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, the locked specification, `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | user guide and the design review table |
+| `doc/` | user guide of the primitives, sizing for matching, rules for the biquad benches, and the design review table |
 
 `build/` holds everything that is made: `build/gds/`, `build/mag/CELL/`,
 `build/spice/`, and one run folder for each cell in `build/run/`.
