@@ -33,7 +33,7 @@ def run(bench, tmp_path, overrides=None, vdd=1.8):
 
 @pytest.mark.parametrize("err", [0.02, -0.03])
 def test_mirror_error_keeps_its_sign(tmp_path, err):
-    _, figures = run("mirror", tmp_path, {"Xdut": {"err": err}})
+    _, figures = run("mirror", tmp_path, {"Xdut": {"err": err, "err10": err}})
     assert figures["error_1u_pct"] == pytest.approx(100 * err, abs=1e-3)
     assert figures["error_10u_pct"] == pytest.approx(100 * err, abs=1e-3)
     assert figures["error_pct"] == pytest.approx(100 * abs(err), abs=1e-3)
@@ -41,7 +41,7 @@ def test_mirror_error_keeps_its_sign(tmp_path, err):
 
 @pytest.mark.parametrize("err", [0.01, -0.004])
 def test_p14_ratio_error(tmp_path, err):
-    _, figures = run("mirror_p14", tmp_path, {"Xdut": {"err": err}})
+    _, figures = run("mirror_p14", tmp_path, {"Xdut": {"err": err, "err10": err}})
     assert figures["ratio_error_pct"] == pytest.approx(100 * abs(err), abs=1e-3)
 
 
@@ -97,3 +97,43 @@ def test_dac_outputs_match_at_code_eight(tmp_path, err):
     assert figures["match_12_pct"] == pytest.approx(100 * err, abs=1e-6)
     assert figures["match_32_pct"] == pytest.approx(-100 * err, abs=1e-6)
     assert figures["code8_na"] == pytest.approx(9 * 70, abs=1e-3)
+
+
+@pytest.mark.parametrize("err, err10", [(0.01, -0.03), (-0.03, 0.01)])
+def test_mirror_error_takes_the_worse_current(tmp_path, err, err10):
+    _, figures = run("mirror", tmp_path, {"Xdut": {"err": err, "err10": err10}})
+    assert figures["error_1u_pct"] == pytest.approx(100 * err, abs=1e-3)
+    assert figures["error_10u_pct"] == pytest.approx(100 * err10, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(3, abs=1e-3)
+
+
+@pytest.mark.parametrize("err, err10", [(0.002, 0.008), (0.008, 0.002)])
+def test_p14_ratio_error_takes_the_worse_current(tmp_path, err, err10):
+    _, figures = run("mirror_p14", tmp_path, {"Xdut": {"err": err, "err10": err10}})
+    assert figures["ratio_error_pct"] == pytest.approx(0.8, abs=1e-3)
+
+
+def worst_dnl(err0, err3):
+    """End-point DNL of a 4-bit DAC with the LSB and MSB weights off, worked out directly."""
+    weights = [1 + err0, 2, 4, 8 + err3]
+    levels = [1 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(16)]
+    lsb = (levels[15] - levels[0]) / 15
+    return max(abs((levels[k] - levels[k - 1]) / lsb - 1) for k in range(1, 16))
+
+
+@pytest.mark.parametrize("err0, err3", [(0.3, -0.5), (-0.5, 0.3)])
+def test_dac_dnl_takes_the_worse_step(tmp_path, err0, err3):
+    _, figures = run("dac", tmp_path, {"Xdut": {"err0": err0, "err": err3}})
+    assert figures["dnl_lsb"] == pytest.approx(worst_dnl(err0, err3), abs=1e-6)
+    assert worst_dnl(0.3, -0.5) != pytest.approx(worst_dnl(-0.5, 0.3))
+
+
+@pytest.mark.parametrize("c1, c2", [("20p", "20.1p"), ("20.1p", "20p")])
+def test_cap_ratio_in_both_orders(tmp_path, c1, c2):
+    _, figures = run("mimcap", tmp_path, {"Xbig": {"c1": c1, "c2": c2}, "Xsmall": {"c1": "4p", "c2": "3.96p"}})
+    first, second = float(c1[:-1]), float(c2[:-1])
+    # echo prints five significant digits
+    assert figures["c1_pf"] == pytest.approx(first, rel=1e-4)
+    assert figures["c2_pf"] == pytest.approx(second, rel=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(abs(first / second - 1) * 100, rel=1e-4)
+    assert figures["ratio_error_4p_pct"] == pytest.approx(abs(4 / 3.96 - 1) * 100, rel=1e-4)

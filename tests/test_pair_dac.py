@@ -176,6 +176,5 @@ def test_bad_dac_leaves_nothing_in_build(tmp_path, monkeypatch, capsys):
 def test_instance_netlist(cell):
     print(f"writing the netlist of {cell.name}")
     text = cell.check().netlist()
-    assert text.startswith(f"* {cell.name}") or f".subckt {cell.name} " in text
     assert f".subckt {cell.name} {' '.join(cell.ports)}" in text
     assert " m=" not in text.lower()

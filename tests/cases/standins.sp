@@ -1,15 +1,16 @@
 * Behavioural stand-ins for the bench tests, with known errors
 
-* 1:1 mirror: a 100 kOhm diode and an output of (1 + err) times the input
-.subckt mbalay_mirror_n11 IN OUT1 S B err=0
+* 1:1 mirror: a 100 kOhm diode and an output of (1 + error) times the input,
+* the error going from err at 1 uA to err10 at 10 uA
+.subckt mbalay_mirror_n11 IN OUT1 S B err=0 err10=0
 Rin IN S 100k
-Bout OUT1 S I = (1 + err) * v(IN, S) / 100k
+Bout OUT1 S I = (1 + err + (err10 - err) * (v(IN, S) / 100k - 1u) / 9u) * v(IN, S) / 100k
 .ends mbalay_mirror_n11
 
-* 1:4 PMOS mirror from the supply
-.subckt mbalay_mirror_p14 IN OUT1 S B err=0
+* 1:4 PMOS mirror from the supply, ratio error from err at 1 uA to err10 at 10 uA
+.subckt mbalay_mirror_p14 IN OUT1 S B err=0 err10=0
 Rin S IN 100k
-Bout S OUT1 I = 4 * (1 + err) * v(S, IN) / 100k
+Bout S OUT1 I = 4 * (1 + err + (err10 - err) * (v(S, IN) / 100k - 1u) / 9u) * v(S, IN) / 100k
 .ends mbalay_mirror_p14
 
 * pair: two diodes of 400 kOhm, B scaled by 1 + err
@@ -18,10 +19,10 @@ Ra DA SA 400k
 Rb DB SB {400k * (1 + err)}
 .ends mbalay_pair_n
 
-* 4-bit DAC of 70 nA steps, the MSB scaled to 8 + err steps
-.subckt mbalay_dac_n4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 lsb=70n
+* 4-bit DAC of 70 nA steps, the LSB scaled to 1 + err0 and the MSB to 8 + err steps
+.subckt mbalay_dac_n4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 err0=0 lsb=70n
 Rin IN S 1meg
-Bout OUT S I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + (8 + err) * (v(D3, D3B) > 0))
+Bout OUT S I = {lsb} * (1 + (1 + err0) * (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + (8 + err) * (v(D3, D3B) > 0))
 .ends mbalay_dac_n4
 
 * PMOS DAC sourcing from S, each bit on while D is high and DB low
@@ -37,3 +38,14 @@ Bout1 OUT1 S I = (1 + err) * {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0
 Bout2 OUT2 S I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + 8 * (v(D3, D3B) > 0))
 Bout3 OUT3 S I = (1 - err) * {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + 8 * (v(D3, D3B) > 0))
 .ends mbalay_dac_n4x3
+
+* MiM arrays as two ideal capacitors to the bottom plate
+.subckt mbalay_mim_2x20p C1 C2 BOT c1=20p c2=20p
+Ca C1 BOT {c1}
+Cb C2 BOT {c2}
+.ends mbalay_mim_2x20p
+
+.subckt mbalay_mim_4p C1 C2 BOT c1=4p c2=4p
+Ca C1 BOT {c1}
+Cb C2 BOT {c2}
+.ends mbalay_mim_4p

@@ -31,7 +31,9 @@ no GDS is kept in the repository.
 ## Bench stand-ins
 
 `standins.sp` is hand-written. It holds behavioural subcircuits under the
-names of the test instances, each with a parameter that sets a known error:
-a mirror ratio, a diode mismatch, or an MSB that is `err` LSB heavy. The bench
-tests run each deck in `benches/` on these stand-ins and compare the printed
-figure with the value worked out by hand, for errors of both signs.
+names of the test instances, each with parameters that set a known error: a
+mirror ratio that differs at 1 uA and 10 uA, a diode mismatch, an LSB or MSB
+weight that is off, an output of a 3-output DAC that is off, or two capacitor
+values. The bench tests run each deck in `benches/` on these stand-ins and
+compare the printed figure with the value worked out by hand, for errors of
+both signs and, where a bench takes the worst of several, in both orders.
