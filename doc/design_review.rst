@@ -102,7 +102,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - 20 pF takes 44 units of 15 x 15 um per capacitor, 88 in all; Magic's generator draws each at 18.06 x 17.0 um, so with a ring of full dummy units the array is 179 x 219 um (39 400 um2) and the block about 61 400 um2, over the 60 000 um2 row. Halving the unit count to fit would move f0 to 394 kHz.
      - M
      - 88 units stated outright; circuits go under the array from the start, routed in li, met1 and met2 beneath the grounded met3 bottom plate; a narrow dummy ring (*mbalay architecture*, Budgets).
-     - The MiM array primitive: area of its 2 x 20 pF test instance with its ring; then the biquad ``area`` row on the first layout of the array, before any transistor layout.
+     - The MiM array primitive: its 2 x 20 pF test instance ``mbalay_mim_2x20p`` is 27 109 um2 with its dummy ring and buses, at a unit pitch of 16.895 x 15.89 um (``signoff run signoff/primitives.toml``); then the biquad ``area`` row on the first layout of the array, before any transistor layout.
      - open
    * - R11
      - The paper sweep runs outside the range of the cells.
