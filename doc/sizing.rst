@@ -46,7 +46,9 @@ fingers 0.897 [0.837].
 
 The test instance is W 4 L 8 with 8 fingers per device. It is the smallest
 cell whose signed sigma stays below 0.7 % in both the 30-sample and the
-300-sample run.
+300-sample run. Since these runs the mirror is drawn by the same row code as the
+other primitives, which makes the cell 1 312 um2, and its sigmas are
+unchanged.
 
 Translinear pair
 ----------------

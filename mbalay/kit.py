@@ -1,5 +1,6 @@
 # Process kit facts
 import os
+import re
 from pathlib import Path
 
 
@@ -59,3 +60,26 @@ def check_size(name, value, least, flavour):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def polarity(flavour):
+    return FLAVOURS[flavour]["polarity"]
+
+
+def check_name(name):
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", str(name)):
+        raise ParameterError(f"name = {name!r}: not a cell name")
+
+
+def check_count(name, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ParameterError(f"{name} = {value!r}: must be a whole number of {least} or more")
+    return value
+
+
+def check_device(flavour, **sizes):
+    """Flavour, then each width (a key ending in w) and length against the generator's minimum."""
+    device = check_flavour(flavour)
+    for key, value in sizes.items():
+        check_size(key, value, device["wmin"] if key.endswith("w") else device["lmin"], flavour)
+    return device

@@ -21,6 +21,28 @@ class Mosfet:
 
 
 @dataclass
+class MimCap:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    def card(self):
+        return f"X{self.name} {self.top} {self.bottom} sky130_fd_pr__cap_mim_m3_1 w={self.w:g} l={self.l:g}"
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    cell: str
+
+    def card(self):
+        return f"X{self.name} {' '.join(self.nets)} {self.cell}"
+
+
+@dataclass
 class Subcircuit:
     name: str
     ports: list

@@ -2,7 +2,6 @@
 from dataclasses import dataclass
 
 from .. import kit
-from .pair import check_count, check_name
 from .rows import Finger, Row, RowCell
 
 
@@ -42,26 +41,23 @@ class Dac(RowCell):
     kit: str = "sky130A"
 
     def check(self):
-        check_name(self.name)
-        device = kit.check_flavour(self.flavour)
-        for key in ("w", "switch_w", "cascode_w"):
-            kit.check_size(key, getattr(self, key), device["wmin"], self.flavour)
-        for key in ("l", "switch_l", "cascode_l"):
-            kit.check_size(key, getattr(self, key), device["lmin"], self.flavour)
+        kit.check_name(self.name)
+        kit.check_device(self.flavour, w=self.w, switch_w=self.switch_w, cascode_w=self.cascode_w,
+                         l=self.l, switch_l=self.switch_l, cascode_l=self.cascode_l)
         weights = list(self.weights) if isinstance(self.weights, (list, tuple)) else None
         if not weights:
             raise kit.ParameterError(f"weights = {self.weights!r}: a DAC needs at least one bit")
         if weights != [2 ** bit for bit in range(len(weights))]:
             raise kit.ParameterError(f"weights = {self.weights!r}: not binary (1, 2, 4, ...)")
-        check_count("reference", self.reference)
-        check_count("outputs", self.outputs)
-        check_count("dummies", self.dummies)
+        kit.check_count("reference", self.reference)
+        kit.check_count("outputs", self.outputs)
+        kit.check_count("dummies", self.dummies)
         kit.check_kit(self.kit)
         return self
 
     @property
     def polarity(self):
-        return kit.FLAVOURS[self.flavour]["polarity"]
+        return kit.polarity(self.flavour)
 
     @property
     def bits(self):

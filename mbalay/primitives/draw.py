@@ -1,4 +1,5 @@
 # Shared drawing rules and helpers for rows of fingers
+from .. import kit
 from ..magic import MagicError, merge
 
 # Layout rules in um
@@ -22,11 +23,27 @@ def lift(rect, y):
     return (rect[0], rect[1] + y, rect[2], rect[3] + y)
 
 
+def via(script, x, y):
+    script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+
+
 def riser(script, x, start, y):
     """A met1 strip from a terminal to a met2 track, with one via1."""
     end = y - VIA / 2 - VIA_OVER if y < start else y + VIA / 2 + VIA_OVER
     script.paint("metal1", (x - STRIP / 2, start, x + STRIP / 2, end))
-    script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+    via(script, x, y)
+
+
+def join(script, x, ys):
+    """A met1 column at x with a via1 onto each met2 track at the heights ys."""
+    script.paint("metal1", (x - STRIP / 2, min(ys) - VIA / 2 - VIA_OVER, x + STRIP / 2, max(ys) + VIA / 2 + VIA_OVER))
+    for y in ys:
+        via(script, x, y)
+
+
+def finger_device(cell, flavour, w, l):
+    """A single-finger device cell from the kit's generator: name, generator and parameters."""
+    return (cell, kit.model(flavour), {"w": w, "l": l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})
 
 
 def tap(script, polarity, rect, track=None):

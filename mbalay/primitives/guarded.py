@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..magic import MagicError, Script, extent
-from ..spice import Mosfet, Subcircuit
-from .draw import STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, finger as read_finger, shift
+from ..spice import Instance, Mosfet, Subcircuit
+from .draw import STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, finger as read_finger, finger_device, join, shift, via
 from .rings import TAP, grow, sides, tap_ring
 
 RING_GAP = 0.60
@@ -22,15 +22,6 @@ NWELL_GAP = 0.60
 COLUMN_PITCH = 0.80
 
 
-def _check_name(name):
-    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", str(name)):
-        raise kit.ParameterError(f"name = {name!r}: not a cell name")
-
-
-def _via(script, x, y):
-    script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-
-
 @dataclass
 class Ringed:
     """A built cell inside a p-tap ring that is tied to one of its ports."""
@@ -41,7 +32,7 @@ class Ringed:
     kit: str = "sky130A"
 
     def check(self):
-        _check_name(self.name)
+        kit.check_name(self.name)
         self.child.check()
         if self.net not in self.child.ports:
             raise kit.ParameterError(f"net = {self.net!r}: not a port of {self.child.name}")
@@ -62,10 +53,9 @@ class Ringed:
         return [self.child.name]
 
     def netlist(self):
-        top = Subcircuit(self.name, self.ports, title=f"{self.name}: {self.child.name} in a p-tap ring on {self.net}")
-        body = top.text().replace(f".ends {self.name}",
-                                  f"X0 {' '.join(self.child.ports)} {self.child.name}\n.ends {self.name}")
-        return self.child.netlist() + body
+        top = Subcircuit(self.name, self.ports, [Instance("0", self.child.ports, self.child.name)],
+                         f"{self.name}: {self.child.name} in a p-tap ring on {self.net}")
+        return self.child.netlist() + top.text()
 
     def assemble(self, mags):
         child = mags[self.child.name]
@@ -92,7 +82,7 @@ class Ringed:
                 raise MagicError(f"{self.child.name}: port {port} is on {layer}, expected metal2")
             script.paint("metal2", (left, y1, x2, y2))
             if port == self.net:
-                _via(script, centre[0], (y1 + y2) / 2)
+                via(script, centre[0], (y1 + y2) / 2)
             script.port(port, "metal2", (left, y1, left + VIA, y2), index)
         return script
 
@@ -117,13 +107,10 @@ class Pockets:
     kit: str = "sky130A"
 
     def check(self):
-        _check_name(self.name)
-        device = kit.check_flavour(self.flavour)
-        kit.check_size("w", self.w, device["wmin"], self.flavour)
-        kit.check_size("l", self.l, device["lmin"], self.flavour)
+        kit.check_name(self.name)
+        kit.check_device(self.flavour, w=self.w, l=self.l)
         if self.pattern is None:
-            if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
-                raise kit.ParameterError(f"count = {self.count!r}: must be a whole number of 1 or more")
+            kit.check_count("count", self.count)
         elif not isinstance(self.pattern, str) or not re.fullmatch(r"[A-Za-z0-9]+", self.pattern):
             raise kit.ParameterError(f"pattern = {self.pattern!r}: must be letters or digits, one per pocket")
         kit.check_kit(self.kit)
@@ -131,7 +118,7 @@ class Pockets:
 
     @property
     def polarity(self):
-        return kit.FLAVOURS[self.flavour]["polarity"]
+        return kit.polarity(self.flavour)
 
     @property
     def labels(self):
@@ -155,8 +142,7 @@ class Pockets:
         return f"{self.name}_device"
 
     def devices(self):
-        return [(self.device_cell(), kit.model(self.flavour),
-                 {"w": self.w, "l": self.l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})]
+        return [finger_device(self.device_cell(), self.flavour, self.w, self.l)]
 
     def reads(self):
         return [self.device_cell()]
@@ -239,13 +225,10 @@ class Pockets:
             if len(ys) < 2:
                 continue
             column -= COLUMN_PITCH
-            low_y, high_y = min(ys), max(ys)
-            script.paint("metal1", (column - STRIP / 2, low_y - VIA / 2 - VIA_OVER, column + STRIP / 2, high_y + VIA / 2 + VIA_OVER))
-            for y in ys:
-                _via(script, column, y)
+            join(script, column, ys)
         if nmos:
             middle = (ntap[1] + ntap[3]) / 2
-            _via(script, ntap[0], middle)
+            via(script, ntap[0], middle)
             script.paint("metal2", (edge, middle - TRACK / 2, ntap[0] + TRACK / 2, middle + TRACK / 2))
             tracks["VDDA"] = [middle]
 
@@ -263,7 +246,7 @@ class Pockets:
         x = (drain[0] + drain[2]) / 2
         top = drain[1] + VIA / 2 + VIA_OVER
         script.paint("metal1", (x - STRIP / 2, drain[1], x + STRIP / 2, top + VIA / 2 + VIA_OVER))
-        _via(script, x, top)
+        via(script, x, top)
         script.paint("metal2", (x - TRACK / 2, y, x + TRACK / 2, top + VIA / 2 + VIA_OVER))
         script.paint("metal2", (edge, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
         return y
@@ -273,14 +256,14 @@ class Pockets:
         x = (gate[0] + gate[2]) / 2
         middle = (gate[1] + gate[3]) / 2
         script.paint("metal1", (x - VIA / 2 - VIA_OVER, middle - VIA / 2, x + VIA / 2 + VIA_OVER, middle + VIA / 2))
-        _via(script, x, middle)
+        via(script, x, middle)
         script.paint("metal2", (x - TRACK / 2, middle - VIA / 2 - VIA_OVER, x + TRACK / 2, y))
         script.paint("metal2", (edge, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
         return y
 
     def _tie(self, script, x, ring_y, y, edge):
         """A via on a ring's met1 centre line and met2 from there to a track."""
-        _via(script, x, ring_y)
+        via(script, x, ring_y)
         script.paint("metal2", (x - TRACK / 2, ring_y - VIA / 2 - VIA_OVER, x + TRACK / 2, y))
         script.paint("metal2", (edge, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
         return y

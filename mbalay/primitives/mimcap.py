@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..magic import MagicError, Script
+from ..spice import MimCap, Subcircuit
 from .mirror import interleave
-from .pair import check_count, check_name
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 CAP_MIN = 2.0
@@ -71,13 +71,13 @@ class MimArray:
     kit: str = "sky130A"
 
     def check(self):
-        check_name(self.name)
+        kit.check_name(self.name)
         units = list(self.units) if isinstance(self.units, (list, tuple)) else None
         if not units or len(units) < 2:
             raise kit.ParameterError(f"units = {self.units!r}: an array needs two or more capacitors")
         for count in units:
-            check_count("units", count)
-        check_count("rows", self.rows)
+            kit.check_count("units", count)
+        kit.check_count("rows", self.rows)
         for key in ("w", "l", "ring"):
             value = kit.check_size(key, getattr(self, key), CAP_MIN, MODEL)
             if value > CAP_MAX:
@@ -121,12 +121,10 @@ class MimArray:
         return [self.cells()[kind] for kind in kinds]
 
     def netlist(self):
-        lines = [f"* {self.title()}", f".subckt {self.name} {' '.join(self.ports)}"]
-        for k, count in enumerate(self.units, start=1):
-            lines += [f"XC{k}_{i} C{k} BOT {MODEL} w={self.w:g} l={self.l:g}" for i in range(count)]
-        lines += [f"XD{i} BOT BOT {MODEL} w={w:g} l={l:g}" for i, (w, l) in enumerate(self.dummies())]
-        lines += [f".ends {self.name}", ""]
-        return "\n".join(lines)
+        cards = [MimCap(f"C{k}_{i}", f"C{k}", "BOT", self.w, self.l)
+                 for k, count in enumerate(self.units, start=1) for i in range(count)]
+        cards += [MimCap(f"D{i}", "BOT", "BOT", w, l) for i, (w, l) in enumerate(self.dummies())]
+        return Subcircuit(self.name, self.ports, cards, self.title()).text()
 
     def title(self):
         counts = ", ".join(str(count) for count in self.units)

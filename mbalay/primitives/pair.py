@@ -1,21 +1,9 @@
 # Common-centroid translinear pair
-import re
 from dataclasses import dataclass
 
 from .. import kit
 from .mirror import Mirror, interleave
 from .rows import Finger, Row, RowCell
-
-
-def check_count(name, value, least=1):
-    if not isinstance(value, int) or isinstance(value, bool) or value < least:
-        raise kit.ParameterError(f"{name} = {value!r}: must be a whole number of {least} or more")
-    return value
-
-
-def check_name(name):
-    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", str(name)):
-        raise kit.ParameterError(f"name = {name!r}: not a cell name")
 
 
 @dataclass
@@ -31,16 +19,14 @@ class Pair(RowCell):
     kit: str = "sky130A"
 
     def check(self):
-        check_name(self.name)
-        device = kit.check_flavour(self.flavour)
-        kit.check_size("w", self.w, device["wmin"], self.flavour)
-        kit.check_size("l", self.l, device["lmin"], self.flavour)
+        kit.check_name(self.name)
+        kit.check_device(self.flavour, w=self.w, l=self.l)
         if not isinstance(self.units, (list, tuple)) or len(self.units) != 2:
             raise kit.ParameterError(f"units = {self.units!r}: a pair needs two device lists")
         if self.units[0] != self.units[1]:
             raise kit.ParameterError(f"units = {self.units!r}: the two devices must have equal finger counts")
-        check_count("units", self.units[0])
-        check_count("dummies", self.dummies)
+        kit.check_count("units", self.units[0])
+        kit.check_count("dummies", self.dummies)
         kit.check_kit(self.kit)
         return self
 
@@ -84,9 +70,7 @@ class CascodeMirror(RowCell):
 
     def check(self):
         Mirror(self.name, self.flavour, self.w, self.l, self.ratios, self.dummies, self.kit).check()
-        device = kit.FLAVOURS[self.flavour]
-        kit.check_size("cascode_w", self.cascode_w, device["wmin"], self.flavour)
-        kit.check_size("cascode_l", self.cascode_l, device["lmin"], self.flavour)
+        kit.check_device(self.flavour, cascode_w=self.cascode_w, cascode_l=self.cascode_l)
         return self
 
     @property

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from .. import kit
 from ..magic import Script
 from ..spice import Mosfet, Subcircuit
-from .draw import SLOT_GAP, STRIP, TAP, TAP_GAP, TRACK, TRACK_SPACE, VIA, VIA_OVER, WELL_OVER, finger as read_finger, lift, riser, shift, tap
+from .draw import (SLOT_GAP, STRIP, TAP, TAP_GAP, TRACK, TRACK_SPACE, VIA, VIA_OVER, WELL_OVER, finger as read_finger,
+                   finger_device, join, lift, riser, shift, tap)
 
 ROW_GAP = 1.0
 COLUMN_PITCH = 0.80
@@ -40,10 +41,10 @@ class Row:
 
     @property
     def polarity(self):
-        return kit.FLAVOURS[self.flavour]["polarity"]
+        return kit.polarity(self.flavour)
 
     def device(self, cell):
-        return (cell, kit.model(self.flavour), {"w": self.w, "l": self.l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})
+        return finger_device(cell, self.flavour, self.w, self.l)
 
     def below(self):
         nets = []
@@ -108,11 +109,7 @@ class Fabric:
             for y, x in ys:
                 script.paint("metal2", (reach, y - TRACK / 2, x, y + TRACK / 2))
             if net in columns:
-                x = columns[net]
-                low, high = min(y for y, _ in ys), max(y for y, _ in ys)
-                script.paint("metal1", (x - STRIP / 2, low - VIA / 2 - VIA_OVER, x + STRIP / 2, high + VIA / 2 + VIA_OVER))
-                for y, _ in ys:
-                    script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+                join(script, columns[net], [y for y, _ in ys])
 
         # label ports on their lowest track
         for index, net in enumerate(self.ports, start=1):
