@@ -85,16 +85,28 @@ VSSA         outer p-tap ring
 ============ ============================================
 
 Every cell with a ring writes ``build/spice/CELL.rings.json``, which names each
-ring, its net, its layers and the region it guards. ``make rings`` runs the
-closure check on every such cell. For each ring it confirms with KLayout that
-the tap, li1 and met1 shapes form one closed loop around the guarded region,
-and it fails on an open, missing or misplaced ring and on a missing or
-unreadable GDS or sidecar::
+ring, its net, its kind (``ptap`` or ``ntap``), its layers, the region it
+guards and its drawn width. ``make rings`` runs the closure check on every such
+cell::
 
     python3 -m mbalay.checks.rings build/gds/CELL.gds build/spice/CELL.rings.json
 
-The fault ``ring_segment_deleted`` in ``signoff/primitives.toml`` removes one
-side of every ring in a copy of the project. The check must report it open.
+Each ring is judged on its own band, which is the guarded box grown by the
+ring's width, minus the box itself. On each of tap, li1 and met1, the shapes
+are clipped to the band and must form a closed loop around the box, so the
+loop of a neighbouring or enclosing ring never stands in for an open one. The
+tap on the band must also lie under the ring's own implant (psdm for a p-tap
+ring, nsdm for an n-tap ring) and clear of the other. The check fails on an
+open, missing or misplaced ring, on a wrong implant, and on a missing or
+unreadable GDS or sidecar. Shapes that join a ring to the guarded region, such
+as the source tie of a pocket, need no special case, because the clip stops
+at the box.
+
+Two faults in ``signoff/primitives.toml`` test the check in a copy of the
+project. ``ring_segment_deleted`` removes one side of every ring, and
+``pocket_ring_opened`` removes one side of the first pocket ring of each
+``Pockets`` cell and leaves the deep n-well ring around it closed. The check
+must report both open.
 
 ``Pockets`` also takes ``pattern``, a string that names the device in each
 pocket from left to right. ``pattern="ABBA"`` gives a translinear pair with

@@ -1,5 +1,6 @@
 # Guard-ring closure check
 import io
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,27 @@ def ring_cases(tmp_path_factory):
     script = Path(__file__).resolve().parent / "cases" / "make_ring_cases.py"
     subprocess.run([sys.executable, str(script), str(folder)], check=True, capture_output=True, timeout=120)
     return folder
+
+
+@pytest.fixture(scope="module")
+def pocket_cut(tmp_path_factory):
+    print("cutting pocket1's ring in a copy of the built mbalay_pockets_n2")
+    folder = tmp_path_factory.mktemp("pocket")
+    script = Path(__file__).resolve().parent / "cases" / "make_ring_cases.py"
+    build = Path(__file__).resolve().parent.parent / "build"
+    made = subprocess.run([sys.executable, str(script), str(folder), "--pocket-from", str(build)],
+                          capture_output=True, text=True, timeout=120)
+    assert made.returncode == 0, made.stdout + made.stderr
+    return folder
+
+
+def edited(folder, name, **changes):
+    """A copy of the closed case's sidecar with some keys of its ring changed."""
+    data = json.loads((folder / "closed.rings.json").read_text())
+    data["rings"][0].update(changes)
+    path = folder / f"{name}.rings.json"
+    path.write_text(json.dumps(data))
+    return path
 
 
 def run_check(*paths):
@@ -48,7 +70,7 @@ def test_gap_is_reported_open(ring_cases):
     print("one database unit gap in met1")
     status, out = run_check(ring_cases / "gap_met1.gds", ring_cases / "gap_met1.rings.json")
     assert status == 1
-    assert out.splitlines() == ["ring mbalay_case_gap_met1/outer VSSA: OPEN on met1 (no closed loop around the guarded region)",
+    assert out.splitlines() == ["ring mbalay_case_gap_met1/outer VSSA: OPEN on met1 (no closed loop on the ring's band)",
                      "rings: 0 closed, 1 failed"]
 
 
@@ -61,6 +83,65 @@ def test_failing_ring_is_named(ring_cases, name, failing):
     passing = "right" if failing == "left" else "left"
     assert f"ring mbalay_case_{name}/{passing} VSSA: closed on tap, li1, met1" in out
     assert out.splitlines()[-1] == "rings: 1 closed, 1 failed"
+
+
+def test_open_ring_inside_a_closed_one(ring_cases):
+    print("open inner ring inside a closed outer ring")
+    results = rings.check_file(ring_cases / "nested_open_inner.gds", ring_cases / "nested_open_inner.rings.json")
+    states = {result.name: result.states for result in results}
+    assert states["inner"] == {"tap": "open", "li1": "open", "met1": "open"}
+    assert states["outer"] == {"tap": "closed", "li1": "closed", "met1": "closed"}
+
+
+def test_nested_closed_rings_pass(ring_cases):
+    print("closed inner ring inside a closed outer ring")
+    status, out = run_check(ring_cases / "nested_closed.gds", ring_cases / "nested_closed.rings.json")
+    assert status == 0 and out.splitlines()[-1] == "rings: 2 closed, 0 failed"
+
+
+def test_cut_pocket_ring_is_open(pocket_cut):
+    print("pocket1 cut open beside the deep n-well ring")
+    status, out = run_check(pocket_cut / "pocket_cut.gds", pocket_cut / "pocket_cut.rings.json")
+    assert status == 1
+    assert "ring mbalay_pockets_n2/pocket1 S1: OPEN on tap, li1, met1" in out
+    assert "ring mbalay_pockets_n2/dnw VDDA: closed on tap, li1, met1" in out
+    assert out.splitlines()[-1] == "rings: 3 closed, 1 failed"
+
+
+def test_wrong_implant_fails(ring_cases):
+    print("p-tap ring drawn under nsdm")
+    status, out = run_check(ring_cases / "wrong_implant.gds", ring_cases / "wrong_implant.rings.json")
+    assert status == 1
+    assert "WRONG IMPLANT on tap (ptap ring needs psdm over its band)" in out
+
+
+def test_kind_must_match_the_layout(ring_cases):
+    print("p-tap ring declared as an n-tap ring")
+    sidecar = edited(ring_cases, "declared_ntap", kind="ntap")
+    status, out = run_check(ring_cases / "closed.gds", sidecar)
+    assert status == 1
+    assert "WRONG IMPLANT on tap (ntap ring needs nsdm over its band)" in out
+
+
+@pytest.mark.parametrize("width, passed", [(0.51, True), (0.5, False), (1.5, True)])
+def test_band_width_edge(ring_cases, width, passed):
+    print(f"ring drawn 0.5 to 1.5 um out, band {width} um wide")
+    sidecar = edited(ring_cases, f"width_{width}", width=width)
+    results = rings.check_file(ring_cases / "closed.gds", sidecar)
+    assert results[0].passed is passed
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"width": 0}, "width 0 is not a positive number"),
+    ({"width": "wide"}, "width 'wide' is not a positive number"),
+    ({"kind": "nwell"}, "kind 'nwell' is not one of ptap, ntap"),
+    ({"layers": {"li1": [67, 20]}}, "no tap layer"),
+])
+def test_bad_ring_entry_fails(ring_cases, changes, words):
+    print(f"sidecar with {changes}")
+    sidecar = edited(ring_cases, "bad_entry", **changes)
+    status, out = run_check(ring_cases / "closed.gds", sidecar)
+    assert status == 1 and words in out.splitlines()[0]
 
 
 @pytest.mark.parametrize("gds, sidecar, words", [

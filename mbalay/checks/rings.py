@@ -7,12 +7,15 @@ from pathlib import Path
 import klayout.db as db
 
 MARGIN = 20.0
-KEYS = ("name", "net", "kind", "layers", "guard")
+KEYS = ("name", "net", "kind", "layers", "guard", "width")
 REASONS = {
-    "missing": "no shapes near the guarded region",
-    "open": "no closed loop around the guarded region",
+    "missing": "no shapes on the ring's band",
+    "open": "no closed loop on the ring's band",
     "misplaced": "a closed loop is drawn but the guarded region is not inside it",
 }
+
+# implant over the tap of each ring kind, and the one that must not be there
+IMPLANTS = {"ptap": ("psdm", (94, 20), "nsdm", (93, 44)), "ntap": ("nsdm", (93, 44), "psdm", (94, 20))}
 
 
 class RingError(Exception):
@@ -25,10 +28,11 @@ class Ring:
     name: str
     net: str
     states: dict
+    implant: str = None
 
     @property
     def passed(self):
-        return all(state == "closed" for state in self.states.values())
+        return self.implant is None and all(state == "closed" for state in self.states.values())
 
     def line(self):
         head = f"ring {self.cell}/{self.name} {self.net}"
@@ -39,6 +43,8 @@ class Ring:
             layers = [layer for layer, found in self.states.items() if found == state]
             if layers:
                 failures.append(f"{state.upper()} on {', '.join(layers)} ({reason})")
+        if self.implant:
+            failures.append(f"WRONG IMPLANT on tap ({self.implant})")
         return f"{head}: {'; '.join(failures)}"
 
 
@@ -74,9 +80,15 @@ def read_sidecar(path):
         if not (isinstance(guard, list) and len(guard) == 4 and all(map(_number, guard))
                 and guard[0] < guard[2] and guard[1] < guard[3]):
             raise RingError(f"{path}: ring {ring['name']}: guard {guard!r} is not a box [x1, y1, x2, y2]")
+        if not (_number(ring["width"]) and ring["width"] > 0):
+            raise RingError(f"{path}: ring {ring['name']}: width {ring['width']!r} is not a positive number")
+        if ring["kind"] not in IMPLANTS:
+            raise RingError(f"{path}: ring {ring['name']}: kind {ring['kind']!r} is not one of {', '.join(IMPLANTS)}")
         layers = ring["layers"]
         if not isinstance(layers, dict) or not layers:
             raise RingError(f"{path}: ring {ring['name']}: no layers listed")
+        if "tap" not in layers:
+            raise RingError(f"{path}: ring {ring['name']}: no tap layer, so its implant cannot be checked")
         for layer, pair in layers.items():
             if not (isinstance(pair, list) and len(pair) == 2
                     and all(isinstance(value, int) and not isinstance(value, bool) for value in pair)):
@@ -100,38 +112,67 @@ def read_layout(path, cell):
     return layout
 
 
-def layer_state(layout, pair, guard):
+def shapes_of(layout, pair):
     index = layout.find_layer(*pair)
     if index is None:
-        return "missing"
-    window = db.Region(guard.enlarged(db.Vector(round(MARGIN / layout.dbu), round(MARGIN / layout.dbu))))
-    shapes = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-    near = shapes.interacting(window)
-    if near.is_empty():
-        return "missing"
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
-    # closed when some hole of the merged shapes holds the whole guard box
-    loops = [polygon for polygon in near.each() if polygon.holes()]
-    for polygon in loops:
+
+def encloses(region, guard):
+    """True when a hole of some polygon in region holds the whole guard box."""
+    for polygon in region.each():
         for number in range(polygon.holes()):
             hole = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
             if (db.Region(guard) - hole).is_empty():
-                return "closed"
+                return True
+    return False
 
-    # Loops wholly inside the guard box are device wiring, not a ring, so only the others count.
-    if any(not polygon.bbox().inside(guard) for polygon in loops):
+
+def layer_state(shapes, guard, band, window):
+    """Closure of one layer, judged only on the shapes that lie in the ring's own band."""
+    on_band = (shapes & band).merged()
+    if encloses(on_band, guard):
+        return "closed"
+
+    # A loop of some other shape counts as misplaced only where it reaches this band, or where the band is bare.
+    loops = db.Region([polygon for polygon in shapes.interacting(window).each() if polygon.holes()])
+    strays = db.Region([polygon for polygon in loops.each()
+                        if not polygon.bbox().inside(guard) and not encloses(db.Region(polygon), guard)])
+    if on_band.is_empty():
+        return "misplaced" if not strays.is_empty() else "missing"
+    if not strays.interacting(band).is_empty():
         return "misplaced"
     return "open"
+
+
+def implant_fault(layout, kind, tap, band):
+    """None when the ring's tap on its band is under its own implant and clear of the other one."""
+    own, own_pair, other, other_pair = IMPLANTS[kind]
+    diffusion = tap & band
+    if diffusion.is_empty():
+        return None
+    if not (diffusion - shapes_of(layout, own_pair)).is_empty():
+        return f"{kind} ring needs {own} over its band"
+    if not (diffusion & shapes_of(layout, other_pair)).is_empty():
+        return f"{kind} ring has {other} over its band"
+    return None
 
 
 def check_file(gds, sidecar):
     data = read_sidecar(sidecar)
     layout = read_layout(gds, data["cell"])
     results = []
+    margin = round(MARGIN / layout.dbu)
     for ring in data["rings"]:
         guard = db.DBox(*ring["guard"]).to_itype(layout.dbu)
-        states = {layer: layer_state(layout, pair, guard) for layer, pair in ring["layers"].items()}
-        results.append(Ring(data["cell"], str(ring["name"]), str(ring["net"]), states))
+        width = round(ring["width"] / layout.dbu)
+        band = db.Region(guard.enlarged(db.Vector(width, width))) - db.Region(guard)
+        window = db.Region(guard.enlarged(db.Vector(margin, margin)))
+        shapes = {layer: shapes_of(layout, pair) for layer, pair in ring["layers"].items()}
+        states = {layer: layer_state(region, guard, band, window) for layer, region in shapes.items()}
+        implant = implant_fault(layout, ring["kind"], shapes["tap"], band)
+        results.append(Ring(data["cell"], str(ring["name"]), str(ring["net"]), states, implant))
     return results
 
 

@@ -21,4 +21,11 @@ INSTANCES = [
     Dac("mbalay_dac_p4", flavour="pfet_01v8", w=4.0, l=2.0, reference=2),
     MimArray("mbalay_mim_4p", units=(8, 8), rows=4),
     MimArray("mbalay_mim_2x20p", units=(44, 44), rows=11),
+
+    # short channels at the generators' tightest gate pitch
+    Pockets("mbalay_pockets_n_short", flavour="nfet_01v8_lvt", w=2.35, l=0.25, pattern="ABBA"),
+    Pockets("mbalay_pockets_n_short_ab", flavour="nfet_01v8_lvt", w=6.6, l=0.3, pattern="AB"),
+    Ringed("mbalay_mirror_n42_short_ring",
+           Mirror("mbalay_mirror_n42_short", flavour="nfet_01v8_lvt", w=0.5, l=0.15, ratios=(4, 2), dummies=2), net="B"),
+    Mirror("mbalay_mirror_p646_short", flavour="pfet_01v8", w=0.7, l=0.2, ratios=(6, 4, 6), dummies=3),
 ]

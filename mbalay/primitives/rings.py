@@ -35,5 +35,5 @@ def tap_ring(script, box, kind, net, name):
         for rect in sides(grow(box, offset), width):
             script.paint(layer, rect)
     entry = {"name": name, "net": net, "kind": kind, "layers": dict(GDS_LAYERS),
-             "guard": [kit.snap(value) for value in box]}
+             "guard": [kit.snap(value) for value in box], "width": TAP}
     return entry, grow(box, TAP / 2)

@@ -15,7 +15,8 @@ bytes and `no_end.mag` its first twelve lines.
 ## Guard-ring cases
 
 `make_ring_cases.py FOLDER` writes small GDS files and their ring sidecars
-with KLayout's database module. The tests run it into a temporary folder, so
+with KLayout's database module. Each ring is drawn 0.5 to 1.5 um outside its
+guarded box under psdm, and its sidecar gives a width of 1.5 um. The tests run it into a temporary folder, so
 no GDS is kept in the repository.
 
 | Case | Expected |
@@ -26,6 +27,10 @@ no GDS is kept in the repository.
 | `misplaced` | a closed ring beside the guarded region (misplaced) |
 | `overlapping` | a closed ring that overlaps the guarded region (misplaced) |
 | `open_then_closed`, `closed_then_open` | two rings, one open, in both orders |
+| `nested_open_inner` | an inner ring open on every layer inside a closed outer ring (inner open, outer closed) |
+| `nested_closed` | the same with both rings closed (both pass) |
+| `wrong_implant` | a closed p-tap ring drawn under nsdm (wrong implant) |
+| `pocket_cut` | a copy of the built `mbalay_pockets_n2`, flattened, with 1 um cut out of the right-hand side of pocket1's ring on tap, li1, met1 and their contacts (pocket1 open, the rest closed); written with `--pocket-from build` |
 | `truncated.gds`, `garbled`, `no_guard`, `no_rings`, `other_cell` | unreadable inputs, each a failure |
 
 ## Bench stand-ins
