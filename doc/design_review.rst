@@ -116,7 +116,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - For the biquad the shortest bench is ``power``, one operating point against a 200 uA maximum. At ss, -40 C, 1.62 V, where headroom is least, a MO-CCCA, DAC cascode or output stage leaving saturation lowers the supply current and the row passes, while f0, Q, span and ripple go unmeasured; the slow CI corner is hot, so nothing else covers this case.
      - M
      - Proposed: run every non-stretch row of each block's limits and the derived cell rows at all four crossings on the extracted block before release 3 (*mbalay architecture*, Studies).
-     - The crossings study, by the rule in *Biquad benches and studies* (Crossings); pending row ``study:crossings_all_rows``.
+     - The crossings study, by the rule in *Biquad benches and studies* (Crossings); pending row ``study:crossings``.
      - open
    * - S2
      - The aggressor has no stated strength, so a feeble one passes.

@@ -10,9 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDINS = ROOT / "tests" / "cases" / "standins.sp"
 
 
-def run(bench, tmp_path, overrides=None, vdd=1.8):
-    """Run a bench on the stand-ins; overrides set a stand-in's parameters by instance name."""
+def run(bench, tmp_path, overrides=None, vdd=1.8, edits=None):
+    """Run a bench on the stand-ins; overrides set a stand-in's parameters by instance name,
+    edits swap whole lines of the copied deck."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = text.splitlines()
+    for line, replacement in (edits or {}).items():
+        assert lines.count(line) == 1, f"{bench}: no single line '{line}'"
+        lines[lines.index(line)] = replacement
+    text = "\n".join(lines) + "\n"
     title, rest = text.split("\n", 1)
     for instance, values in (overrides or {}).items():
         pattern = re.compile(rf"^({instance} .*)$", re.MULTILINE)
@@ -20,7 +26,7 @@ def run(bench, tmp_path, overrides=None, vdd=1.8):
         rest = pattern.sub(lambda found: found[1] + " " + " ".join(f"{k}={v}" for k, v in values.items()), rest)
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{title}\n.param vdd={vdd}\n.include {STANDINS}\n{rest}")
-    print(f"running {bench} with {overrides}")
+    print(f"running {bench} with {overrides}" + (f", edits {edits}" if edits else ""))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
                             cwd=tmp_path, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin:/usr/local/bin"})
     figures = {}
@@ -31,9 +37,10 @@ def run(bench, tmp_path, overrides=None, vdd=1.8):
     return result, figures
 
 
+@pytest.mark.parametrize("bench", ["mirror", "mirror_ring"])
 @pytest.mark.parametrize("err", [0.02, -0.03])
-def test_mirror_error_keeps_its_sign(tmp_path, err):
-    _, figures = run("mirror", tmp_path, {"Xdut": {"err": err, "err10": err}})
+def test_mirror_error_keeps_its_sign(tmp_path, err, bench):
+    _, figures = run(bench, tmp_path, {"Xdut": {"err": err, "err10": err}})
     assert figures["error_1u_pct"] == pytest.approx(100 * err, abs=1e-3)
     assert figures["error_10u_pct"] == pytest.approx(100 * err, abs=1e-3)
     assert figures["error_pct"] == pytest.approx(100 * abs(err), abs=1e-3)
@@ -74,6 +81,7 @@ def test_pmos_dac_dnl_by_hand(tmp_path, err):
     total = 15 + err
     step = 1 + err
     assert figures["dnl_lsb"] == pytest.approx(abs(step / (total / 15) - 1), abs=1e-6)
+    assert figures["zero_na"] == pytest.approx(70, abs=1e-3)
 
 
 def test_dead_dac_gives_no_finite_figure(tmp_path):
@@ -137,3 +145,41 @@ def test_cap_ratio_in_both_orders(tmp_path, c1, c2):
     assert figures["c2_pf"] == pytest.approx(second, rel=1e-4)
     assert figures["ratio_error_pct"] == pytest.approx(abs(first / second - 1) * 100, rel=1e-4)
     assert figures["ratio_error_4p_pct"] == pytest.approx(abs(4 / 3.96 - 1) * 100, rel=1e-4)
+
+
+# The stand-ins gain 5 % per volt of drain voltage away from the held voltage,
+# so a bench that holds the output elsewhere reads that fraction as error.
+@pytest.mark.parametrize("bench, hold, error_1u, error_10u", [
+    ("mirror", "Vhold hold 0 0.9", 0.05 * 0.8, 0.05 * -0.1),
+    ("mirror", "Vhold hold 0 {vdd}", 0.05 * 1.7, 0.05 * 0.8),
+    ("mirror_p14", "Vhold hold 0 0.9", 0.05 * 0.8, 0.05 * -0.1),
+    ("mirror_p14", "Vhold hold 0 0", 0.05 * 1.7, 0.05 * 0.8),
+])
+def test_mirror_without_its_hold(tmp_path, bench, hold, error_1u, error_10u):
+    # diode at 0.1 V for 1 uA and 1.0 V for 10 uA, from ground or from the supply
+    _, figures = run(bench, tmp_path, edits={"Eout hold 0 in 0 1": hold})
+    prefix = "error" if bench == "mirror" else "ratio_error"
+    assert figures[f"{prefix}_1u_pct"] == pytest.approx(100 * error_1u, abs=1e-3)
+    assert figures[f"{prefix}_10u_pct"] == pytest.approx(100 * error_10u, abs=1e-3)
+    assert figures[f"{prefix}_pct"] == pytest.approx(100 * error_1u, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench, line, replacement, figure, value", [
+    ("dac", "Vterm hold 0 0.9", "Vterm hold 0 0", "zero_na", 70 * (1 - 0.05 * 0.9)),
+    ("dac", "Vterm hold 0 0.9", "Vterm hold 0 {vdd}", "zero_na", 70 * (1 + 0.05 * 0.9)),
+    ("dac_p4", "Vterm hold 0 0.9", "Vterm hold 0 0", "zero_na", 70 * (1 + 0.05 * 0.9)),
+    ("dac_p4", "Vterm hold 0 0.9", "Vterm hold 0 {vdd}", "zero_na", 70 * (1 - 0.05 * 0.9)),
+    ("dac_outputs", "Vterm hold 0 0.9", "Vterm hold 0 0", "code8_na", 630 * (1 - 0.05 * 0.9)),
+    ("dac_outputs", "Vterm hold 0 0.9", "Vterm hold 0 {vdd}", "code8_na", 630 * (1 + 0.05 * 0.9)),
+    ("dac_outputs", "V1 hold out1 0", "V1 vdd out1 0", "match_12_pct", 100 * 0.05 * 0.9),
+])
+def test_dac_without_its_hold(tmp_path, bench, line, replacement, figure, value):
+    _, figures = run(bench, tmp_path, edits={line: replacement})
+    assert figures[figure] == pytest.approx(value, abs=1e-3)
+
+
+def test_translinear_with_unequal_currents(tmp_path):
+    # 0.1 uA more through B's 400 kOhm is 40 mV
+    _, figures = run("translinear", tmp_path, {"Xdut": {"err": 0}}, edits={"Ib vdd gb dc 1u": "Ib vdd gb dc 1.1u"})
+    assert figures["offset_mv"] == pytest.approx(-40, abs=1e-3)
+    assert figures["vgs_mv"] == pytest.approx(400, abs=1e-3)

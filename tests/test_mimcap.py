@@ -12,6 +12,14 @@ AREA_FF_PER_UM2 = 2.00
 PERIMETER_FF_PER_UM = 0.19
 
 
+def m3_dw():
+    """The kit's met3 width bias in um, which the MiM model applies to each side length."""
+    models = kit.pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "sky130_fd_pr__model__r+c.model.spice"
+    found = re.search(r"^\+\s*m3_dw\s*=\s*([-\d.eE]+)u\s*$", models.read_text(), re.MULTILINE)
+    assert found, f"{models}: no m3_dw"
+    return float(found[1])
+
+
 def test_defaults_pass():
     MimArray("array").check()
 
@@ -96,7 +104,8 @@ def test_one_extracted_unit_against_the_hand_figure(tmp_path):
     top, bottom = cards[0].split()[1:3]
 
     # measure the extracted unit
-    hand = AREA_FF_PER_UM2 * w * l + PERIMETER_FF_PER_UM * 2 * (w + l)
+    side_w, side_l = w + m3_dw(), l + m3_dw()
+    hand = AREA_FF_PER_UM2 * side_w * side_l + PERIMETER_FF_PER_UM * 2 * (side_w + side_l)
     library = kit.pdk_root() / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
     deck = tmp_path / "unit_ac.sp"
     deck.write_text(f"""* one MiM unit, capacitance from an AC current
@@ -117,5 +126,5 @@ echo "c_ff = $&c_ff"
     assert found, done.stdout[-2000:] + done.stderr[-2000:]
     measured = float(found[1])
     print(f"unit: {measured:.1f} fF measured, {hand:.1f} fF by hand")
-    assert hand == pytest.approx(461.4)
-    assert measured == pytest.approx(hand, rel=0.02)
+    assert hand == pytest.approx(459.88, abs=0.01)
+    assert measured == pytest.approx(hand, rel=0.002)

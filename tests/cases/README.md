@@ -42,3 +42,11 @@ weight that is off, an output of a 3-output DAC that is off, or two capacitor
 values. The bench tests run each deck in `benches/` on these stand-ins and
 compare the printed figure with the value worked out by hand, for errors of
 both signs and, where a bench takes the worst of several, in both orders.
+
+Every mirror and DAC output also grows by `gout` (5 % per volt by default) as
+its drain moves away from the voltage the bench must hold it at, the diode
+voltage for a mirror and 0.9 V for a DAC. With the hold in place this adds no
+error. The tests also run copies of the decks with the hold source moved (for
+example `Vterm` at 0 V) or with unequal currents into the translinear pair,
+and each figure must then move by its hand value. The MiM bench holds no
+output and has no such case.
