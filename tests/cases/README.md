@@ -50,3 +50,22 @@ error. The tests also run copies of the decks with the hold source moved (for
 example `Vterm` at 0 V) or with unequal currents into the translinear pair,
 and each figure must then move by its hand value. The MiM bench holds no
 output and has no such case.
+
+## Centroid cases
+
+`make_centroid_cases.py FOLDER` writes small GDS files for the common-centroid
+check with KLayout's database module, and the tests run it into a temporary
+folder. A row case is one line of fingers DABBAD (D a dummy on B) with labelled
+met1 lines for IN, B, S, OUT1 and OUT2. A MiM case is two capacitors in
+columns of two units with a dummy column on each side.
+
+| Case | Expected |
+|---|---|
+| `centred` | both devices at the centre (pass) |
+| `shift_9`, `shift_10`, `shift_11` | one gate of A moved 9, 10 or 11 nm, so A is 4.5, 5.0 or 5.5 nm off (pass, pass, fail) |
+| `worst_a`, `worst_b` | two gates moved 20 and 14 nm, in both orders (the larger named as worst) |
+| `weighted` | one gate of A twice as wide as the other (A off by its area-weighted centroid) |
+| `unlabelled`, `shorted`, `one_sided` | a drain that reaches no label, OUT1 shorted to OUT2, a gate with diffusion on one side (each an error) |
+| `mim_centred`, `mim_swapped`, `mim_dummy_moved` | ABBA columns (pass), AABB (fail), a dummy moved 20 nm (both capacitors 10 nm off) |
+| `mim_unlabelled` | a top plate with no label (error) |
+| `empty`, `two_tops`, `truncated.gds`, `garbled.gds` | files that cannot be checked (each an error) |
