@@ -20,6 +20,10 @@ FLAVOURS = {
 
 GRID = 0.005
 
+# The kit's device generators draw a size that is an odd multiple of 0.005 um 0.005 um too large,
+# which LVS then refuses, so device sizes stay on a 0.01 um grid.
+SIZE_GRID = 0.01
+
 
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -53,8 +57,9 @@ def check_size(name, value, least, flavour):
         raise ParameterError(f"{name} = {value!r}: not a number")
     if value < least - 1e-9:
         raise ParameterError(f"{name} = {value} um: below the kit's minimum of {least} um for {flavour}")
-    if abs(round(value / GRID) * GRID - value) > 1e-9:
-        raise ParameterError(f"{name} = {value} um: not on the {GRID} um grid")
+    if abs(round(value / SIZE_GRID) * SIZE_GRID - value) > 1e-9:
+        raise ParameterError(f"{name} = {value} um: not on the {SIZE_GRID} um grid of device sizes "
+                             f"(the kit's generators draw odd multiples of {GRID} um {GRID} um too large)")
     return float(value)
 
 

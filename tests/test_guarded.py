@@ -1,5 +1,6 @@
 # Guard rings and deep n-well pockets
 import json
+import math
 
 import pytest
 
@@ -74,3 +75,54 @@ def test_pockets_build_declares_three_kinds_of_ring(tmp_path):
     rings = json.loads((tmp_path / "spice" / "small_pockets.rings.json").read_text())["rings"]
     assert [(ring["name"], ring["net"], ring["kind"]) for ring in rings] == [
         ("pocket1", "S1", "ptap"), ("pocket2", "S2", "ptap"), ("dnw", "VDDA", "ntap"), ("outer", "VSSA", "ptap")]
+
+
+def test_short_pocket_netlist_text():
+    print("writing the netlist of an ABBA pair of short NMOS pockets")
+    text = Pockets("short", "nfet_01v8_lvt", 2.35, 0.25, pattern="ABBA").check().netlist()
+    assert text.splitlines()[1:] == [
+        ".subckt short DA GA SA DB GB SB VDDA VSSA",
+        "XM1 DA GA SA SA sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.25 nf=1",
+        "XM2 DB GB SB SB sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.25 nf=1",
+        "XM3 DB GB SB SB sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.25 nf=1",
+        "XM4 DA GA SA SA sky130_fd_pr__nfet_01v8_lvt w=2.35 l=0.25 nf=1",
+        ".ends short",
+    ]
+
+
+def flat(folder, cell, layers):
+    """Rectangles of the given layers in a built cell and every cell below it."""
+    mag = magic.read_mag(folder / f"{cell}.mag")
+    rects = mag.layer(*layers)
+    for use in mag.uses:
+        a, b, c, d, e, f = use["transform"]
+        for x1, y1, x2, y2 in flat(folder, use["cell"], layers):
+            xs = (a * x1 + b * y1 + c * mag.scale, a * x2 + b * y2 + c * mag.scale)
+            ys = (d * x1 + e * y1 + f * mag.scale, d * x2 + e * y2 + f * mag.scale)
+            rects.append((min(xs), min(ys), max(xs), max(ys)))
+    return rects
+
+
+def narrowest_gap(rects):
+    """Smallest distance between two shapes that do not touch."""
+    def apart(a, b):
+        return math.hypot(max(0, b[0] - a[2], a[0] - b[2]), max(0, b[1] - a[3], a[1] - b[3]))
+
+    shapes = []
+    for rect in rects:
+        joined = [shape for shape in shapes if any(apart(rect, other) == 0 for other in shape)]
+        shapes = [shape for shape in shapes if shape not in joined] + [[rect] + sum(joined, [])]
+    return min(apart(a, b) for k, shape in enumerate(shapes) for other in shapes[k + 1:] for a in shape for b in other)
+
+
+@pytest.mark.parametrize("cell", [
+    Pockets("short_pockets", "nfet_01v8_lvt", 0.42, 0.15, pattern="ABBA"),
+    Pockets("short_wells", "pfet_01v8_lvt", 0.42, 0.35, count=2),
+    Ringed("short_ringed", Mirror("short_mirror", "nfet_01v8_lvt", 0.42, 0.15, (4, 2)), net="B"),
+], ids=lambda cell: cell.name)
+def test_short_channel_metal_spacing(tmp_path, cell):
+    print(f"building {cell.name} at minimum width and length, then measuring met1 and met2 spacing")
+    build.build(cell, tmp_path)
+    folder = tmp_path / "mag" / cell.name
+    assert narrowest_gap(flat(folder, cell.name, ["metal1", "viali", "via1"])) >= 0.14 - 1e-6
+    assert narrowest_gap(flat(folder, cell.name, ["metal2", "via1"])) >= 0.14 - 1e-6

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from mbalay import build, magic
-from mbalay.primitives import INSTANCES, Mirror, interleave
+from mbalay.primitives import INSTANCES, Mirror, Ringed, interleave
 
 
 @pytest.mark.parametrize("counts", [[1, 1], [1, 4], [2, 3], [1, 2, 3], [4, 1], [3, 5], [1, 1, 1, 1]])
@@ -25,7 +25,9 @@ def test_one_to_four_puts_the_reference_in_the_middle():
     assert interleave([1, 4]) == [1, 1, 0, 1, 1]
 
 
-MIRRORS = [cell for cell in INSTANCES if isinstance(cell, Mirror)]
+# collect every mirror instance, including those built inside a ring
+CHILDREN = [cell.child for cell in INSTANCES if isinstance(cell, Ringed)]
+MIRRORS = list({cell.name: cell for cell in INSTANCES + CHILDREN if isinstance(cell, Mirror)}.values())
 
 
 @pytest.mark.parametrize("cell", MIRRORS, ids=lambda cell: cell.name)

@@ -44,9 +44,14 @@ def test_length_just_below_and_at_minimum(flavour):
     mirror(flavour=flavour, l=least).check()
 
 
-def test_size_off_grid_fails():
-    with pytest.raises(kit.ParameterError, match="grid"):
-        mirror(w=2.001).check()
+@pytest.mark.parametrize("size", [{"w": 2.001}, {"w": 2.005}, {"l": 0.275}])
+def test_size_off_grid_fails(size):
+    with pytest.raises(kit.ParameterError, match="0.01 um grid"):
+        mirror(**size).check()
+
+
+def test_size_on_the_grid_passes():
+    mirror(w=2.01, l=0.28).check()
 
 
 @pytest.mark.parametrize("flavour", ["nfet_01v8_hvt", "nfet", "", None])

@@ -5,6 +5,7 @@ from ..magic import MagicError, merge
 # Layout rules in um
 TRACK = 0.34
 TRACK_SPACE = 0.30
+METAL_SPACE = 0.14
 VIA = 0.26
 VIA_OVER = 0.06
 STRIP = 0.26

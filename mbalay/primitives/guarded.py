@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from .. import kit
 from ..magic import MagicError, Script, extent
 from ..spice import Instance, Mosfet, Subcircuit
-from .draw import STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, finger as read_finger, finger_device, join, shift, via
+from .draw import (STRIP, TRACK, TRACK_SPACE, VIA, VIA_OVER, finger as read_finger, finger_device, join, riser,
+                   shift, via)
 from .rings import TAP, grow, sides, tap_ring
 
 RING_GAP = 0.60
@@ -184,7 +185,7 @@ class Pockets:
 
             # tie the source to the pocket ring
             source = shift(finger["source"], x)
-            script.paint("metal1", (centre[0] - STRIP / 2, source[1], source[2], source[1] + 2 * STRIP))
+            script.paint("metal1", (centre[0] - STRIP / 2, source[1], source[2], source[1] + STRIP))
 
         # deep n-well, its n-well ring and strips, and the n-tap ring
         well = (holes[0][0] - NWELL_IN, holes[0][1] - NWELL_IN, holes[-1][2] + NWELL_IN, holes[-1][3] + NWELL_IN)
@@ -216,8 +217,11 @@ class Pockets:
             tracks.setdefault(f"D{label}", []).append(self._drop(script, drain, low - k * step, edge))
             level = high + 2 * k * step
             tracks.setdefault(f"G{label}", []).append(self._lift(script, gate, level, edge))
-            ring_x = centres[k][2] - 3 * STRIP
-            tracks.setdefault(f"S{label}", []).append(self._tie(script, ring_x, centres[k][3], level + step, edge))
+
+            # Tie the source one track pitch right of the gate riser, because its met2 rises past the
+            # end of the gate track.
+            tie = (gate[0] + gate[2]) / 2 + step
+            tracks.setdefault(f"S{label}", []).append(self._tie(script, tie, centres[k][3], level + step, edge))
 
         # join the tracks of a device that has several pockets with a met1 column left of the ring
         column = guard[0] - TAP - PORT_REACH
@@ -242,12 +246,14 @@ class Pockets:
         return script
 
     def _drop(self, script, drain, y, edge):
-        """Drain to a met2 track below: via1 on the strip, met2 down through the rings."""
+        """Drain to a met2 track below: via1 under the strip, met2 down through the rings."""
         x = (drain[0] + drain[2]) / 2
-        top = drain[1] + VIA / 2 + VIA_OVER
-        script.paint("metal1", (x - STRIP / 2, drain[1], x + STRIP / 2, top + VIA / 2 + VIA_OVER))
-        via(script, x, top)
-        script.paint("metal2", (x - TRACK / 2, y, x + TRACK / 2, top + VIA / 2 + VIA_OVER))
+
+        # Land the via below the diffusion, because on a narrow strip it would come within met1
+        # spacing of the gate's via pad.
+        landing = drain[1] - VIA / 2 - VIA_OVER
+        riser(script, x, drain[1], landing)
+        script.paint("metal2", (x - TRACK / 2, y, x + TRACK / 2, drain[1]))
         script.paint("metal2", (edge, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
         return y
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from .. import kit
 from ..magic import Script
 from ..spice import Mosfet, Subcircuit
-from .draw import (SLOT_GAP, STRIP, TAP, TAP_GAP, TRACK, TRACK_SPACE, VIA, VIA_OVER, WELL_OVER, finger as read_finger,
-                   finger_device, join, lift, riser, shift, tap)
+from .draw import (METAL_SPACE, SLOT_GAP, STRIP, TAP, TAP_GAP, TRACK, TRACK_SPACE, VIA, VIA_OVER, WELL_OVER,
+                   finger as read_finger, finger_device, join, lift, riser, shift, tap)
 
 ROW_GAP = 1.0
 COLUMN_PITCH = 0.80
@@ -156,7 +156,9 @@ class Fabric:
                 continue
             riser(script, (s[0] + s[2]) / 2, s[1], rows[("below", item.source)])
             if item.diode:
-                script.paint("metal1", (middle, d[3] - STRIP, d[2], g[3]))
+                # Start the strap one met1 space clear of the source strip, which reaches past the
+                # middle of the gate pad at short lengths.
+                script.paint("metal1", (max(middle, s[2] + METAL_SPACE), d[3] - STRIP, d[2], g[3]))
             else:
                 riser(script, (d[0] + d[2]) / 2, d[1], rows[("below", item.drain)])
             riser(script, middle, g[3], rows[("above", item.gate)])
