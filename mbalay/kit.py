@@ -88,3 +88,15 @@ def check_device(flavour, **sizes):
     for key, value in sizes.items():
         check_size(key, value, device["wmin"] if key.endswith("w") else device["lmin"], flavour)
     return device
+
+
+def avt(flavour, kit="sky130A"):
+    """The kit's threshold mismatch figure of one device in V um (sw_mm_vth0 of its model)."""
+    check_flavour(flavour)
+    models = check_kit(kit) / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    if not models.is_file():
+        raise ParameterError(f"{models}: no such model file")
+    found = re.search(rf"sw_mm_vth0_{model(flavour)}\s*=\s*([-\d.eE+]+)", models.read_text())
+    if not found:
+        raise ParameterError(f"{models}: no sw_mm_vth0 for {flavour}")
+    return float(found[1])
