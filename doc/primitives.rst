@@ -20,8 +20,10 @@ line that names the parameter, for example::
 
     error: bad_mirror: ratio = 0: must be a whole number of 1 or more
 
-Sizes are in microns on the 0.005 um grid. The minimum sizes are those of the
-device generators:
+Sizes are in microns on a 0.01 um grid. The kit's device generators draw a
+size that is an odd multiple of 0.005 um 0.005 um too large, which LVS then
+refuses, so the primitives reject such sizes. The minimum sizes are those of
+the device generators:
 
 ============== ======== ========
 Flavour        W min    L min
@@ -32,6 +34,20 @@ pfet_01v8      0.42     0.15
 pfet_01v8_lvt  0.42     0.35
 ============== ======== ========
 
+Every transistor primitive (``Mirror``, ``Ringed``, ``Pockets``, ``Pair``,
+``CascodeMirror`` and ``Dac``) is clean in DRC and LVS from the flavour's
+minimum length and width upward. Four instances at short lengths are signed
+off with the rest in ``signoff/primitives.toml`` to keep it so:
+
+================================ =========================================================
+Instance                         Contents
+================================ =========================================================
+``mbalay_pockets_n_short``       nfet_01v8_lvt pockets, W 2.35 L 0.25, pattern ABBA
+``mbalay_pockets_n_short_ab``    nfet_01v8_lvt pockets, W 6.6 L 0.3, pattern AB
+``mbalay_mirror_n42_short_ring`` nfet_01v8_lvt mirror 4:2, W 0.5 L 0.15, two dummies, in a ring
+``mbalay_mirror_p646_short``     pfet_01v8 mirror 6:4:6, W 0.7 L 0.2, three dummies
+================================ =========================================================
+
 Interdigitated mirror
 ---------------------
 
@@ -39,8 +55,12 @@ Interdigitated mirror
 or more outputs from identical single-finger devices. ``ratios`` gives the
 units of each device, reference first, so ``(1, 4)`` is a 1:4 mirror. The
 finger order is a palindrome, so every device has its centroid at the middle
-of the row (ABBA for 1:1, BBABB for 1:4). When more than one device has an odd
-unit count, every count is doubled to keep the order symmetric.
+of the row. The first half interleaves the devices in proportion to their
+units, and the second half is the first reversed. ``(1, 1)`` gives ABBA and
+``(1, 4)`` gives BBABB, where A is the reference. The 1:1 test instance
+``mbalay_mirror_n11``, with 8 fingers per device, is ABABABAB BABABABA. When
+more than one device has an odd unit count, every count is doubled to keep the
+order symmetric.
 
 The row has ``dummies`` dummy fingers at each end, with gate, drain and source
 tied to the bulk. Body taps run along both ends and the bottom of the row, so
@@ -117,14 +137,50 @@ there is no deep n-well and no VDDA port. Each device then sits in an n-well
 of its own, 1.27 um from its neighbours, with an n-tap ring on its source, and
 the p-tap ring on VSSA encloses all the wells.
 
+Centroid check
+--------------
+
+``make centroids`` reads the built GDS of each matched array and checks that
+every device is centred on the array. You run it on one cell with::
+
+    python3 -m mbalay.checks.centroid build/gds/CELL.gds KIND
+
+The layout is flattened in memory and its nets are extracted with KLayout, from
+diff and poly up through the contacts and metals to met5, and named by the port
+labels. A gate is poly over diff. Gates are grouped into devices by their gate
+net and the nets of their two diffusions, and MiM units by the net of their top
+plate. A gate on B or a unit on BOT is a dummy. An unlabelled net is named
+after the ports that a transistor outside the array joins it to, so the gate
+line of bit 0 of an NMOS DAC is ``D0:IN+D0B:S`` and the unit drains of its
+output are ``VC:OUT``.
+
+====== ========================================== ==============================
+Kind   Array                                      Devices grouped by
+====== ========================================== ==============================
+mirror every row                                  gate net and diffusion nets
+pair   every row                                  gate net and diffusion nets
+dac    unit rows (no gate on a port but IN or B)  gate net and diffusion nets
+mim    every capm unit                            top-plate net
+====== ========================================== ==============================
+
+The centroid of a device is the area-weighted mean of its gates or units. The
+centre of the array is the middle of the bounding box of every gate of the
+array's rows, or of every capm unit, dummies included. Each device must lie
+within 5 nm of the centre. The check prints one line for each device with its
+offset in nm, and a summary that names the worst device. It also fails on a
+missing or unreadable GDS, a net that reaches no port label, a net that
+carries two port labels, and a gate without diffusion on both sides.
+
 Common-centroid pair
 --------------------
 
 ``Pair(name, flavour, w, l, units=(n, n), dummies=1)`` draws devices A and B
 in two rows. Each row holds ``n`` fingers of each device, and the upper row is
-the lower one with A and B swapped. An even ``n`` gives ABBA order in the
-lower row, and an odd ``n`` alternates, so both centroids fall on the middle
-of the array in either case. Both rows share one bulk and have dummies at
+the lower one with A and B swapped. An even ``n`` gives the mirror's
+palindrome in the lower row (ABBA for ``n = 2``, ABABBABA for ``n = 4``), and
+an odd ``n`` alternates (ABABAB for ``n = 3``), so both centroids fall on the
+middle of the array in either case. The test instance ``mbalay_pair_n`` has
+``n = 4``, so its lower row is ABABBABA and its upper row BABAABAB. Both rows share one bulk and have dummies at
 their ends. When you need the bulk of each device on its source, use
 ``Pockets`` with a pattern instead.
 
@@ -142,9 +198,25 @@ Cascode mirror
 interdigitated mirror with a second row of cascode fingers above it, in the
 same order. Every gate of the lower row sits on IN, which is the drain of the
 reference's cascode, and every cascode gate sits on VC. The ports are IN,
-OUTk, VC, S and B. VC must leave the lower devices in saturation, so it is set
-at least one saturation voltage above the lower gate voltage plus the cascode's
-gate-source voltage.
+OUTk, VC, S and B. VC must keep both the lower devices and the reference's
+cascode in saturation. Counted from S, it must exceed the cascode's
+gate-source voltage by the lower devices' saturation voltage, and stay below
+the sum of both gate-source voltages less the cascode's saturation voltage.
+
+``cascode_flavour`` gives the cascode row a flavour of its own, of the same
+polarity (for example nfet_01v8 below and nfet_01v8_lvt above).
+
+The ``cascode`` bench runs ``mbalay_cascode_p12`` (pfet_01v8_lvt, W 12 L 2 in
+both rows, 1:2) at 1 uA with VC 0.85 V below VDD, against
+``mbalay_mirror_p12_plain``, a plain mirror of the same lower devices. On the
+extracted netlists (``signoff sim signoff/primitives.toml cascode``), the
+ratio error with the output held at the input voltage is at most 6.5e-4 % at
+tt, ss and ff. Over outputs from 0.3 V to VDD - 0.6 V, the least output
+resistance is 248 MOhm at tt, 245 MOhm at ss and 229 MOhm at ff, which is
+57.6, 52.3 and 59.7 times that of the plain mirror, against the 30 of
+``cascode_rout_ratio``. The first size tried, W 2 L 2 with W 2 L 1 cascodes,
+gave only 4.0 to 7.1 times, because the short cascodes had too little gain
+at 1 uA.
 
 Binary-weighted mirror DAC
 --------------------------
@@ -164,6 +236,29 @@ drain node and one row of cascode fingers, in the same order as the units.
 The reference has its own cascode, and IN is the drain of that cascode. The
 switch row sits between the two unit rows. Set the sizes with ``switch_w``,
 ``switch_l``, ``cascode_w`` and ``cascode_l``.
+
+The unit order within a row spreads each device evenly along it, so a
+device is not centred in one row on its own. The upper unit row is the lower
+one reversed, which puts each device's fingers in mirrored positions, and so
+every device's centroid is the centre of the array. A gradient that is linear
+in x or y cancels, but a curved gradient does not, and the larger the
+offset of a device within one row, the more such a gradient moves it. The
+offsets of the centroids within one row (finger pitch 3.18 um) are:
+
+=================== ================================ ===================================
+Instance            Device                           Offset in one row, um
+=================== ================================ ===================================
+``mbalay_dac_n4``   reference, always-on unit        -3.18, -1.59
+``mbalay_dac_n4``   bits 0 to 3                      +1.59, +3.18, 0, 0
+``mbalay_dac_n4x3`` reference                        -9.54
+``mbalay_dac_n4x3`` OUT1 always-on unit, bits 0 to 3 -36.57, -14.31, -6.36, -2.39, -1.19
+``mbalay_dac_n4x3`` OUT2 always-on unit, bits 0 to 3 -1.59, +1.59, +1.59, +0.80, +1.99
+``mbalay_dac_n4x3`` OUT3 always-on unit, bits 0 to 3 +4.77, +7.95, +4.77, +3.98, +5.17
+=================== ================================ ===================================
+
+These come from the finger order of ``Dac.rows()`` and the pitch of the built
+unit cell. ``make centroids`` checks the centroids of the whole array on the
+built GDS.
 
 With ``outputs`` greater than one, each output gets its own set of weighted
 devices, all interleaved in the same array and switched by the same gate
@@ -250,7 +345,10 @@ mbalay_mim_2x20p   ff         18.789     18.787     0.012 %
 mbalay_mim_4p      tt         3.869      3.867      0.053 %
 ================== ========== ========== ========== ============
 
-Each unit is 461.4 fF by the kit's figures (2.00 fF/um2 and 0.19 fF/um), so
-the 44 units of C1 give 20.30 pF. The remaining 0.93 pF at tt comes from the
-met4 columns, risers and bus over the grounded sheet. The array with its ring
+Each unit is 459.9 fF by the kit's figures (2.00 fF/um2 and 0.19 fF/um on a
+side of 14.975 um, because the model takes the kit's ``m3_dw`` of -0.025 um
+off each side), so the 44 units of C1 give 20.24 pF. The remaining 1.00 pF at
+tt comes from the met4 columns, risers and bus over the grounded sheet.
+``tests/test_mimcap.py`` extracts one unit and measures it in ngspice, and it
+must agree with the hand figure within 0.2 %. The array with its ring
 and buses is 27 109 um2 (``mbalay_mim_2x20p.area_um2``).

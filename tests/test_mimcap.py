@@ -44,10 +44,10 @@ def test_two_odd_column_counts_have_no_centroid(units):
 
 @pytest.mark.parametrize("key", ["w", "l", "ring"])
 def test_sizes_just_past_the_generator_limits(key):
-    with pytest.raises(kit.ParameterError, match=f"^{key} = 1.995 um: below"):
-        MimArray("array", **{key: 1.995}).check()
-    with pytest.raises(kit.ParameterError, match=f"^{key} = 30.005 um: above"):
-        MimArray("array", **{key: 30.005}).check()
+    with pytest.raises(kit.ParameterError, match=f"^{key} = 1.99 um: below"):
+        MimArray("array", **{key: 1.99}).check()
+    with pytest.raises(kit.ParameterError, match=f"^{key} = 30.01 um: above"):
+        MimArray("array", **{key: 30.01}).check()
     MimArray("array", **{key: 2.0}).check()
     MimArray("array", **{key: 30.0}).check()
 

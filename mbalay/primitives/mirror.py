@@ -35,6 +35,7 @@ class Mirror:
     ratios: tuple = (1, 1)
     dummies: int = 1
     kit: str = "sky130A"
+    tied: bool = True
 
     def check(self):
         kit.check_name(self.name)
@@ -45,6 +46,8 @@ class Mirror:
         for ratio in ratios:
             kit.check_count("ratio", ratio)
         kit.check_count("dummies", self.dummies)
+        if not isinstance(self.tied, bool):
+            raise kit.ParameterError(f"tied = {self.tied!r}: must be True or False")
         kit.check_kit(self.kit)
         return self
 
@@ -54,10 +57,13 @@ class Mirror:
 
     @property
     def ports(self):
-        return ["IN"] + [f"OUT{k}" for k in range(1, len(self.ratios))] + ["S", "B"]
+        reference = [] if self.tied else ["REF"]
+        return ["IN"] + reference + [f"OUT{k}" for k in range(1, len(self.ratios))] + ["S", "B"]
 
     def drain(self, device):
-        return "IN" if device == 0 else f"OUT{device}"
+        if device == 0:
+            return "IN" if self.tied else "REF"
+        return f"OUT{device}"
 
     def order(self):
         fingers = interleave(list(self.ratios))

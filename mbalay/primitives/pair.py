@@ -67,11 +67,18 @@ class CascodeMirror(RowCell):
     cascode_l: float = 1.0
     dummies: int = 1
     kit: str = "sky130A"
+    cascode_flavour: str = None
 
     def check(self):
         Mirror(self.name, self.flavour, self.w, self.l, self.ratios, self.dummies, self.kit).check()
-        kit.check_device(self.flavour, cascode_w=self.cascode_w, cascode_l=self.cascode_l)
+        kit.check_device(self.upper, cascode_w=self.cascode_w, cascode_l=self.cascode_l)
+        if kit.polarity(self.upper) != kit.polarity(self.flavour):
+            raise kit.ParameterError(f"cascode_flavour = {self.cascode_flavour!r}: not of the polarity of {self.flavour}")
         return self
+
+    @property
+    def upper(self):
+        return self.cascode_flavour or self.flavour
 
     @property
     def ports(self):
@@ -88,4 +95,4 @@ class CascodeMirror(RowCell):
         bottom = [Finger("IN", "S", f"X{device}") for device in order]
         top = [Finger("VC", f"X{device}", drains[device]) for device in order]
         return [Row(self.flavour, self.w, self.l, ends + bottom + ends, "B"),
-                Row(self.flavour, self.cascode_w, self.cascode_l, ends + top + ends, "B")]
+                Row(self.upper, self.cascode_w, self.cascode_l, ends + top + ends, "B")]
