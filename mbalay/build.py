@@ -8,6 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import kit, magic
+from .cells import CELLS
 from .primitives import INSTANCES
 
 
@@ -60,6 +61,16 @@ def build(cell, root="build"):
     return cell.name
 
 
+def schematic(cell, root="build"):
+    """Write a cell that has no layout yet: its netlist and its headroom expression."""
+    root = Path(root)
+    cell.check()
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    (root / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
+    (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
+    return cell.name
+
+
 def remove(cell, root="build"):
     root = Path(root)
     for path in (root / "gds" / f"{cell.name}.gds", root / "spice" / f"{cell.name}.spice",
@@ -71,7 +82,7 @@ def remove(cell, root="build"):
 def _job(cell, root):
     start = time.monotonic()
     try:
-        build(cell, root)
+        schematic(cell, root) if cell.name in {known.name for known in CELLS} else build(cell, root)
     except (kit.ParameterError, magic.MagicError) as error:
         remove(cell, root)
         return cell.name, str(error), time.monotonic() - start
@@ -84,8 +95,9 @@ def main(argv=None):
     parser.add_argument("--root", default="build")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
-    cells = [cell for cell in INSTANCES if not args.cells or cell.name in args.cells]
-    unknown = set(args.cells) - {cell.name for cell in INSTANCES}
+    known = INSTANCES + CELLS
+    cells = [cell for cell in known if not args.cells or cell.name in args.cells]
+    unknown = set(args.cells) - {cell.name for cell in known}
     if unknown:
         print(f"error: no such cell: {', '.join(sorted(unknown))}")
         return 2

@@ -1,0 +1,73 @@
+* CCCII supply: current drawn from VDDA, and VDDA to Z transadmittance from 10 kHz to 1 MHz
+
+.param code = 15
+.param unit = 70n
+
+* feed each cell from its own supply source, and hold the common mode
+Vdda1 vdda1 0 dc {vdd} ac 1
+Vdda2 vdda2 0 dc {vdd} ac 1
+Vcm cm 0 0.75
+
+* sink code + 1 units of bias, 40 % PTAT
+Bptat ptat 0 V = 0.6 + 0.4 * (temper + 273.15) / 300.15
+Bib1 ib1 0 I = {(code + 1) * unit} * v(ptat)
+Bib2 ib2 0 I = {(code + 1) * unit} * v(ptat)
+
+* meter every Z, each Z held at the common mode
+V1zp1 cm zp1_1 0
+V1zp2 cm zp2_1 0
+V1zp3 cm zp3_1 0
+V1zn1 cm zn1_1 0
+V2zp1 cm zp1_2 0
+V2zn1 cm zn1_2 0
+V2zn2 cm zn2_2 0
+
+Xdut1 cm cm zp1_1 zp2_1 zp3_1 zn1_1 ib1 vdda1 0 mbalay_cccii1
+Xdut2 cm cm zp1_2 zn1_2 zn2_2 ib2 vdda2 0 mbalay_cccii2
+
+.control
+* measure the supply current of each cell, then take the larger
+op
+let idd_cccii1_ua = -i(Vdda1) * 1e6
+let idd_cccii2_ua = -i(Vdda2) * 1e6
+compose supplies values ($&idd_cccii1_ua) ($&idd_cccii2_ua)
+let idd_ua = vecmax(supplies)
+echo "idd_cccii1_ua = $&idd_cccii1_ua"
+echo "idd_cccii2_ua = $&idd_cccii2_ua"
+echo "idd_ua = $&idd_ua"
+
+* Sweep each band with a linear step, so that both ends are points and every
+* decade holds more than ten.
+ac lin 176 10k 360k
+set found = ""
+foreach pin zp1 zp2 zp3 zn1
+  let gm_ns = vecmax(mag(i(v1$pin))) * 1e9
+  echo "vdda_gm_cccii1_{$pin}_ns = $&gm_ns"
+  set found = "$found ($&gm_ns)"
+end
+foreach pin zp1 zn1 zn2
+  let gm_ns = vecmax(mag(i(v2$pin))) * 1e9
+  echo "vdda_gm_cccii2_{$pin}_ns = $&gm_ns"
+  set found = "$found ($&gm_ns)"
+end
+compose band values $found
+let vdda_gm_ns = vecmax(band)
+echo "vdda_gm_ns = $&vdda_gm_ns"
+
+ac lin 65 360k 1meg
+set found = ""
+foreach pin zp1 zp2 zp3 zn1
+  let gm_ns = vecmax(mag(i(v1$pin))) * 1e9
+  echo "vdda_gm_hf_cccii1_{$pin}_ns = $&gm_ns"
+  set found = "$found ($&gm_ns)"
+end
+foreach pin zp1 zn1 zn2
+  let gm_ns = vecmax(mag(i(v2$pin))) * 1e9
+  echo "vdda_gm_hf_cccii2_{$pin}_ns = $&gm_ns"
+  set found = "$found ($&gm_ns)"
+end
+compose band values $found
+let vdda_gm_hf_ns = vecmax(band)
+echo "vdda_gm_hf_ns = $&vdda_gm_hf_ns"
+.endc
+.end

@@ -1,0 +1,333 @@
+# Folded CCCII(+-) with a translinear X stage
+import math
+import re
+from dataclasses import dataclass, field
+
+from .. import kit
+from ..primitives import CascodeMirror, Mirror, Pockets
+from ..primitives.diodes import Diodes
+from ..spice import Instance, Subcircuit
+from . import sizing
+
+# codes 0, 8 and 15 of the f0 DAC at 27 C
+CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
+SUPPLY_LOW = 1.62
+HOT = 85
+CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
+
+CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
+
+
+@dataclass
+class Target:
+    """What the sizing is asked to meet."""
+
+    vcm: float = 0.75
+    fold: int = 3
+    loop_gm_id: float = 15.0
+    loop_gm_id_n: float = 24.0
+    rx_sigma: float = 0.022
+    copy_sigma_n: float = 0.03
+    copy_sigma_p: float = 0.045
+    cascode_gm_id: float = 16.0
+    cascode_gm_id_p: float = 12.0
+    gate_gm_id: float = 16.0
+    bias_gm_id_p: float = 12.0
+    bias_gm_id_n: float = 14.0
+    bias_area_p: float = 10.0
+    bias_area_n: float = 8.0
+    fold_room: float = 0.2
+    g_node: float = 0.38
+    body: float = 0.08
+    bias_cascode_length: float = 2.0
+    copy_cascode_length: float = 1.0
+    copy_room: float = 0.05
+    cascode_gm_id_b: float = 14.0
+    low_room: float = 0.03
+    diode_vgs: float = 0.9
+
+
+@dataclass
+class Cccii:
+    """CCCII(+-) whose Z outputs copy the X current, zp in phase and zn inverted."""
+
+    name: str
+    zp: int = 1
+    zn: int = 1
+    target: Target = field(default_factory=Target)
+    kit: str = "sky130A"
+
+    def check(self):
+        kit.check_name(self.name)
+        kit.check_count("zp", self.zp)
+        kit.check_count("zn", self.zn, least=0)
+        kit.check_kit(self.kit)
+        return self
+
+    @property
+    def ports(self):
+        return (["Y", "X"] + [f"ZP{k}" for k in range(1, self.zp + 1)] + [f"ZN{k}" for k in range(1, self.zn + 1)]
+                + ["IB", "VDDA", "VSSA"])
+
+    def headroom_floor(self):
+        return 4 * sizing.thermal_voltage(HOT) + 0.05
+
+    # sizing
+    def sizes(self):
+        if getattr(self, "_sizes", None) is not None:
+            return self._sizes
+        t = self.target
+        ib = CODES[8]
+        fold_current = (t.fold - 1) * ib
+        worst = t.fold * sizing.ptat_current(CODES[15], HOT)
+        floor = self.headroom_floor()
+        sizes = {}
+
+        # loop pair, areas split in proportion to the mismatch figures
+        avt_n, avt_p = kit.avt("nfet_01v8_lvt"), kit.avt("pfet_01v8_lvt")
+        spread = 2 * t.rx_sigma / max(t.loop_gm_id, t.loop_gm_id_n)
+        share = spread ** 2 / 2
+        area_n = avt_n * (avt_n + avt_p) / share
+        area_p = avt_p * (avt_n + avt_p) / share
+        wp, lp = sizing.for_area("pfet_01v8_lvt", ib, t.loop_gm_id, area_p)
+        wn, ln = sizing.for_area("nfet_01v8_lvt", ib, t.loop_gm_id_n, area_n)
+        sizes["loop_n"] = (sizing.on_grid(wn / 2), ln)
+        sizes["loop_p"] = (sizing.on_grid(wp / 2), lp)
+
+        # copy mirrors, sized against their gate voltage at ss and 85 C, with wide cascodes whose
+        # gates sit on the mirror's own input
+        from .. import gmid
+        limit = t.diode_vgs
+        sizes["copy_n"] = sizing.diode_for_headroom("nfet_01v8", fold_current, worst, limit, t.copy_sigma_n)
+        sizes["copy_p"] = sizing.diode_for_headroom("pfet_01v8_lvt", fold_current, worst, limit, t.copy_sigma_p)
+
+        # every copy device is two fingers in common centroid
+        sizes["finger_n"] = sizing.split("nfet_01v8", *sizes["copy_n"], 2)
+        sizes["finger_p"] = sizing.split("pfet_01v8_lvt", *sizes["copy_p"], 2)
+        sizes["cascode_n"] = sizing.for_gm_id("nfet_01v8_lvt", fold_current, t.cascode_gm_id, 1.0)
+        sizes["cascode_p"] = sizing.for_gm_id("pfet_01v8_lvt", fold_current, t.cascode_gm_id_p, t.copy_cascode_length)
+        sizes["cascode_b"] = sizing.for_gm_id("pfet_01v8_lvt", ib, t.cascode_gm_id_b, t.bias_cascode_length)
+
+        # bias mirrors, one finger for half of IB, and the low cascode bias VCL of the P mirror's outputs
+        unit = ib / 2
+        sizes["bias_p"] = sizing.for_area("pfet_01v8_lvt", unit, t.bias_gm_id_p, t.bias_area_p)
+        sizes["bias_n"] = sizing.for_area("nfet_01v8", unit, t.bias_gm_id_n, t.bias_area_n)
+        sizes["cascode_b"] = sizing.for_gm_id("pfet_01v8_lvt", ib, t.cascode_gm_id_b, t.bias_cascode_length)
+        cascode_bias = sizing.operating("pfet_01v8_lvt", *sizes["cascode_b"], ib)
+        vcl = cascode_bias.vgs + floor + t.low_room
+        sizes["diode_vcl"] = sizing.widened("pfet_01v8_lvt", *sizing.matched_vgs("pfet_01v8_lvt", unit, vcl, 0.5))
+
+        # copy cascode bias: VCP leaves the P copies their saturation voltage and some room
+        copy_p = sizing.operating("pfet_01v8_lvt", *sizes["copy_p"], fold_current)
+        cascode_p = sizing.operating("pfet_01v8_lvt", *sizes["cascode_p"], fold_current)
+        vcp = cascode_p.vgs + max(floor, copy_p.vdsat + 0.05) + t.copy_room
+        sizes["diode_vcp"] = sizing.widened("pfet_01v8_lvt", *sizing.matched_vgs("pfet_01v8_lvt", unit, vcp, 0.5))
+
+        # common-gate devices: F a fixed room above the N copy input, and G below a second diode stacked on VGP
+        lower = sizing.operating("nfet_01v8", *sizes["copy_n"], fold_current)
+        sizes["cg_p"] = sizing.for_gm_id("pfet_01v8_lvt", fold_current, t.gate_gm_id, 1.0)
+        sizes["cg_n"] = sizing.for_gm_id("nfet_01v8", fold_current, t.gate_gm_id, 1.0)
+        vsg_cgp = sizing.operating("pfet_01v8_lvt", *sizes["cg_p"], fold_current).vgs
+        vgs_cgn = sizing.operating("nfet_01v8", *sizes["cg_n"], fold_current).vgs
+        vgp = lower.vgs + t.fold_room - vsg_cgp
+        vgn = t.g_node + vgs_cgn
+        self.bias_voltages = {"VGP": vgp, "VGN": vgn, "F": lower.vgs + t.fold_room, "G": t.g_node}
+        sizes["diode_vgp"] = sizing.widened("nfet_01v8", *sizing.matched_vgs("nfet_01v8", unit, vgp, 0.5))
+        sizes["diode_vgn"] = sizing.widened("nfet_01v8_lvt",
+                                            *sizing.matched_vgs("nfet_01v8_lvt", unit, vgn - vgp - t.body, 0.5))
+        self._sizes = sizes
+        return sizes
+
+    # parts
+    def parts(self):
+        if getattr(self, "_parts", None) is not None:
+            return self._parts
+        s = self.sizes()
+        t = self.target
+        name = self.name
+        copies = self.zp + (1 if self.zn else 0)
+        parts = {
+            "loopn": Pockets(f"{name}_loopn", "nfet_01v8_lvt", *s["loop_n"], pattern="ABBA"),
+            "loopp": Pockets(f"{name}_loopp", "pfet_01v8_lvt", *s["loop_p"], pattern="ABBA"),
+            "cgn": Pockets(f"{name}_cgn", "nfet_01v8", *s["cg_n"], count=1),
+            "cgp": Pockets(f"{name}_cgp", "pfet_01v8_lvt", *s["cg_p"], count=1),
+            "d1": CascodeMirror(f"{name}_d1", "nfet_01v8", *s["finger_n"], ratios=(1,) * (1 + copies),
+                                cascode_w=s["cascode_n"][0], cascode_l=s["cascode_n"][1],
+                                cascode_flavour="nfet_01v8_lvt"),
+            "d2": Mirror(f"{name}_d2", "pfet_01v8_lvt", *s["finger_p"], ratios=(1,) * (1 + copies), tied=False),
+            "pcasc": Pockets(f"{name}_pcasc", "pfet_01v8_lvt", *s["cascode_p"], pattern=self.cascode_pattern("copy")),
+            "bcasc": Pockets(f"{name}_bcasc", "pfet_01v8_lvt", *s["cascode_b"], pattern=self.cascode_pattern("bias")),
+            "pm": Mirror(f"{name}_pm", "pfet_01v8_lvt", *s["bias_p"], ratios=(2, 2 * t.fold, 2, 2, 1, 1)),
+            "nv": Mirror(f"{name}_nv", "nfet_01v8", *s["bias_n"], ratios=(1, 1)),
+            "plow": Diodes(f"{name}_plow", "pfet_01v8_lvt", {"VCL": (*s["diode_vcl"], 1)}),
+            "nm": Mirror(f"{name}_nm", "nfet_01v8", *s["bias_n"], ratios=(2, 2 * t.fold, 2, 1)),
+            "pcp": Diodes(f"{name}_pcp", "pfet_01v8_lvt", {"VCP": (*s["diode_vcp"], 1)}),
+            "diodes": Diodes(f"{name}_diodes", "nfet_01v8", {"VGP": (*s["diode_vgp"], 1)}),
+            "stack": Diodes(f"{name}_stack", "nfet_01v8_lvt", {"VGN": (*s["diode_vgn"], 1)}),
+        }
+        if self.zn:
+            parts["d3"] = Mirror(f"{name}_d3", "pfet_01v8_lvt", *s["finger_p"], ratios=(1,) * (1 + self.zn), tied=False)
+            parts["d4"] = CascodeMirror(f"{name}_d4", "nfet_01v8", *s["finger_n"], ratios=(1,) * (1 + self.zn),
+                                        cascode_w=s["cascode_n"][0], cascode_l=s["cascode_n"][1],
+                                        cascode_flavour="nfet_01v8_lvt")
+        self._parts = parts
+        return parts
+
+    def cascodes(self, group):
+        """PMOS cascodes, each in a well of its own, as (drain, gate, source).
+
+        The bias group sits on the bias mirror's outputs, and the copy group on the copy mirrors, whose
+        cascode gates are on the mirror's own input."""
+        t = self.target
+        if group == "bias":
+            devices = [("F", "VCL", "I0M")] * max(1, t.fold - 1)
+            devices += [("NMIN", "VCL", "NMM"), ("VGN", "VCL", "VGM"), ("BN", "VCL", "BNM")]
+            return devices
+        devices = [("IN2", "VCP", "D2R")]
+        devices += [(f"ZP{k}", "VCP", f"D2O{k}") for k in range(1, self.zp + 1)]
+        if self.zn:
+            devices.append(("IN4", "VCP", f"D2O{self.zp + 1}"))
+            devices.append(("IN3", "VCP", "D3R"))
+            devices += [(f"ZN{k}", "VCP", f"D3O{k}") for k in range(1, self.zn + 1)]
+        return devices
+
+    def cascode_pattern(self, group):
+        """One letter for each device, repeated where a device takes several pockets."""
+        letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz"
+        pattern, previous = "", None
+        for device in self.cascodes(group):
+            if device != previous:
+                letter = letters[len(set(pattern))]
+            pattern += letter
+            previous = device
+        return pattern
+
+    def connections(self):
+        """Each part's ports, in order, as the cell's nets."""
+        zp, zn = self.zp, self.zn
+        outs_n = [f"ZP{k}" for k in range(1, zp + 1)] + (["IN3"] if zn else [])
+        outs_p = [f"D2O{k}" for k in range(1, zp + 1 + (1 if zn else 0))]
+        nets = {
+            "loopn": ["BN", "BN", "Y", "F", "BN", "X", "VDDA", "VSSA"],
+            "loopp": ["A", "A", "Y", "G", "A", "X", "VSSA"],
+            "cgn": ["IN2", "VGN", "G", "VDDA", "VSSA"],
+            "cgp": ["IN1", "VGP", "F", "VSSA"],
+            "d1": ["IN1"] + outs_n + ["IN1", "VSSA", "VSSA"],
+            "d2": ["IN2", "D2R"] + outs_p + ["VDDA", "VDDA"],
+            "pm": ["IB", "I0M", "NMM", "BNM", "VGM", "NVIN", "VDDA", "VDDA"],
+            "nv": ["NVIN", "VCL", "VSSA", "VSSA"],
+            "plow": ["VCL", "VDDA", "VDDA"],
+            "nm": ["NMIN", "G", "A", "VCP", "VSSA", "VSSA"],
+            "pcp": ["VCP", "VDDA", "VDDA"],
+            "diodes": ["VGP", "VSSA", "VSSA"],
+            "stack": ["VGN", "VGP", "VSSA"],
+        }
+        for key, group in (("pcasc", "copy"), ("bcasc", "bias")):
+            seen, pins = set(), []
+            for letter, device in zip(self.cascode_pattern(group), self.cascodes(group)):
+                if letter not in seen:
+                    seen.add(letter)
+                    pins += list(device)
+            nets[key] = pins + ["VSSA"]
+        if zn:
+            nets["d3"] = ["IN3", "D3R"] + [f"D3O{k}" for k in range(1, zn + 1)] + ["VDDA", "VDDA"]
+            nets["d4"] = ["IN4"] + [f"ZN{k}" for k in range(1, zn + 1)] + ["IN4", "VSSA", "VSSA"]
+        return nets
+
+    def children(self):
+        return list(self.parts().values())
+
+    def netlist(self):
+        parts = self.parts()
+        nets = self.connections()
+        for key, part in parts.items():
+            if len(part.ports) != len(nets[key]):
+                raise kit.ParameterError(f"{part.name}: {len(part.ports)} ports, {len(nets[key])} nets given")
+        top = Subcircuit(self.name, self.ports, [Instance(key, nets[key], part.name) for key, part in parts.items()],
+                         f"{self.name}: CCCII(+-) with {self.zp} Z+ and {self.zn} Z- outputs")
+        return "".join(part.netlist() + "\n" for part in parts.values()) + top.text()
+
+    # headroom
+    def devices(self):
+        """Every transistor as (part, device, drain net, source net, flavour, w, l), nets as the cell sees them."""
+        found = []
+        nets = self.connections()
+        for key, part in self.parts().items():
+            mapping = dict(zip(part.ports, nets[key]))
+            for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
+                if drain == gate == source == bulk:
+                    continue
+
+                def outer(net):
+                    return mapping.get(net, f"x{key}.{net}")
+                found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
+                              float(w), float(l), outer(gate)))
+        return found
+
+    def finger_current(self, key, drain):
+        """Typical current of one finger of a part, in units of IB."""
+        fold = self.target.fold
+        if key in ("loopn", "loopp"):
+            return 0.5
+        if key == "bcasc":
+            return {"F": fold / max(1, fold - 1), "VGN": 0.5}.get(drain, 1)
+        if key in ("nv",):
+            return 0.5
+        if key == "pcasc":
+            return fold - 1
+        if key in ("cgn", "cgp"):
+            return fold - 1
+        part = self.parts()[key]
+        unit = fold - 1 if key in ("d1", "d2", "d3", "d4") else 0.5
+        doubled = sum(ratio % 2 for ratio in part.ratios) > 1
+        return unit / 2 if doubled else unit
+
+    def headroom_terms(self):
+        """Every transistor but the bias diodes, with its Vdsat at each CI corner and code from the tables."""
+        terms = []
+        for key, name, drain, source, flavour, w, l, gate in self.devices():
+            if key in ("diodes", "stack", "pcp", "plow") or gate == drain:
+                continue
+            vdsat = {}
+            for corner, temp in CORNER_TEMPS.items():
+                for code, ib27 in CODES.items():
+                    current = self.finger_current(key, drain) * sizing.ptat_current(ib27, temp)
+                    vdsat[(corner, code)] = sizing.operating(flavour, w, l, current, corner=corner, temp=temp).vdsat
+            terms.append((f"{key}.{name}", drain, source, kit.polarity(flavour), vdsat))
+        return terms
+
+    def headroom_include(self, instance="xdut"):
+        """A B-source whose voltage is the least Vds margin, for an instance whose ports sit on nets of their own names.
+
+        The margin is Vds less the larger of 4 UT + 50 mV and Vdsat + 50 mV. UT follows the simulation
+        temperature, and Vdsat comes from the tables at the CI corner of that temperature and at the code
+        parameter's nearest tabulated code, so a crossing corner is judged with its temperature's corner."""
+        ports = set(self.ports)
+
+        def probe(net):
+            return f"v({net.lower()})" if net in ports else f"v({instance}.{net.lower()})"
+
+        def pick(values):
+            by_corner = {}
+            for corner in CORNER_TEMPS:
+                low, middle, high = (values[(corner, code)] + 0.05 for code in (0, 8, 15))
+                by_corner[corner] = f"({{code}} < 4 ? {low:.4f} : ({{code}} < 12 ? {middle:.4f} : {high:.4f}))"
+            return f"(temper < 0 ? {by_corner['ff']} : (temper < 56 ? {by_corner['tt']} : {by_corner['ss']}))"
+
+        floor = f"(4*{sizing.K_OVER_Q}*(temper+273.15)+0.05)"
+        lines = [f"* {self.name}: least Vds margin over the X stack, fold, copy mirrors and bias outputs",
+                 f"* written by mbalay.cells.cccii; needs .param code"]
+        names = []
+        for number, (_, drain, source, polarity, vdsat) in enumerate(self.headroom_terms()):
+            first, second = (drain, source) if polarity == "n" else (source, drain)
+            lines.append(f"Bheadroom{number} headroom{number} 0 V = {probe(first)}-{probe(second)}"
+                         f"-max({floor},{pick(vdsat)})")
+            names.append(f"v(headroom{number})")
+        expression = names[0]
+        for name in names[1:]:
+            expression = f"min({expression},{name})"
+        lines.append(f"Bheadroom headroom 0 V = {expression}")
+        return "\n".join(lines) + "\n"
+
+    def rings(self):
+        return []

@@ -51,6 +51,13 @@ example `Vterm` at 0 V) or with unequal currents into the translinear pair,
 and each figure must then move by its hand value. The MiM bench holds no
 output and has no such case.
 
+## Pocket pair and cascode stand-ins
+
+`standins_pockets.sp` is hand-written. It holds behavioural stand-ins for the
+two pocket pairs, with an offset of either sign, and for the cascode mirror
+and its plain mirror, with a known ratio error and output resistance, for the
+tests in `tests/test_new_benches.py`.
+
 ## Centroid cases
 
 `make_centroid_cases.py FOLDER` writes small GDS files for the common-centroid
@@ -69,3 +76,44 @@ columns of two units with a dummy column on each side.
 | `mim_centred`, `mim_swapped`, `mim_dummy_moved` | ABBA columns (pass), AABB (fail), a dummy moved 20 nm (both capacitors 10 nm off) |
 | `mim_unlabelled` | a top plate with no label (error) |
 | `empty`, `two_tops`, `truncated.gds`, `garbled.gds` | files that cannot be checked (each an error) |
+
+## CCCII benches
+
+`standins_cccii.sp` is hand-written and holds behavioural subcircuits named
+`mbalay_cccii1` and `mbalay_cccii2`, with the pins of the real cells. The
+tests in `tests/test_cccii_benches.py` run each `benches/cccii_*.sp` deck on
+them with ngspice, as signoff would (its `.spiceinit` lines, the parameters
+after the deck's body, one thread), and compare every printed figure with the
+value worked out by hand.
+
+In each stand-in, IB is drawn from VDDA and X follows Y through
+Rx = rs + rxib / IB, so Rx follows the bias code and the 40 % PTAT mix of the
+bench. Each Z output copies the X current through its own pole. You set the
+behaviour with these parameters on the instance:
+
+| Parameter | Default | What it sets |
+|---|---|---|
+| `rxib`, `rs` | 26.46m, 0 | Rx (42 kOhm at 0.63 uA) |
+| `iq` | 10 uA | quiescent current from VDDA, beside IB |
+| `alive` | 1 | 0 opens X |
+| `room`, `squeeze`, `swing` | 0.3, 0, 0.05 | headroom margins in volts |
+| `gain_PIN` | 1 for a Z+, -1 for a Z- | gain of the copy, sign included |
+| `pole_PIN` | 1e15 | pole of the copy in Hz (negative for a lead) |
+| `rout_PIN` | 1e15 | output resistance to VSSA |
+| `gm_PIN`, `cvdda_PIN` | 0, 0 | conductance and capacitance from VDDA |
+
+The headroom bench includes the generator's margin expression for each cell.
+The tests replace it with `standins_cccii1.headroom.inc` and
+`standins_cccii2.headroom.inc`, hand-written too, which take the lesser of two
+stand-in margins. Those margins start at `room`, lose `squeeze` at 1.12 uA of
+IB, and move apart by `swing` for each IB of X current, so the least margin is
+room - squeeze IB / 1.12 uA - 2 swing.
+
+For every row the tests place a case just inside and just outside each limit
+and judge it by the limits in `signoff/cccii.toml`. Where a bench takes the
+worst of several copies or of the two cells, the tests run both orders. A
+swapped Z sign must fail `transfer` and read 180 degrees in the phase rows, and
+a dead copy must fail both. A deck with a missing cell, a garbled stand-in, an
+open X or a missing headroom include must give no figure that a row would
+take. The stand-ins have no mismatch, so for `rx_match` and `zcopy_mc` the
+tests check the value of one sample, not the sigma.
