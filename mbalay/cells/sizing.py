@@ -136,8 +136,14 @@ def diode_for_headroom(flavour, current, worst_current, limit, sigma, vds=0.9):
         gm_id = gm_id_of(flavour, width, length, current, vds=vds)
         area = 2 * (gm_id * avt / sigma) ** 2
         length = min(high, max(low, math.sqrt(area / ratio)))
-    width = max(kit.FLAVOURS[flavour]["wmin"], ratio * length)
-    return on_grid(width), on_grid(length)
+    # the same W/L has a higher Vgs at a shorter length, so widen until the chosen length meets the limit
+    length = on_grid(length)
+    for _ in range(200):
+        width = on_grid(max(kit.FLAVOURS[flavour]["wmin"], ratio * length))
+        if operating(flavour, width, length, worst_current, corner="ss", temp=85, vds=vds).vgs <= limit:
+            return width, length
+        ratio *= 1.03
+    raise kit.ParameterError(f"{flavour}: no width at l = {length} um keeps Vgs below {limit:.3f} V")
 
 
 def for_gm_id(flavour, current, gm_id, length, vds=0.9):
