@@ -26,7 +26,7 @@ class Target:
     fold: int = 3
     loop_gm_id: float = 15.0
     loop_gm_id_n: float = 24.0
-    rx_sigma: float = 0.022
+    rx_sigma: float = 0.021
     copy_sigma_n: float = 0.03
     copy_sigma_p: float = 0.045
     cascode_gm_id: float = 16.0
@@ -34,7 +34,7 @@ class Target:
     gate_gm_id: float = 16.0
     bias_gm_id_p: float = 12.0
     bias_gm_id_n: float = 14.0
-    bias_area_p: float = 10.0
+    bias_area_p: float = 16.0
     bias_area_n: float = 8.0
     fold_room: float = 0.2
     g_node: float = 0.38
@@ -271,7 +271,7 @@ class Cccii:
             return 0.5
         if key == "bcasc":
             return {"F": fold / max(1, fold - 1), "VGN": 0.5}.get(drain, 1)
-        if key in ("nv",):
+        if key in ("nv", "diodes", "stack", "pcp", "plow"):
             return 0.5
         if key == "pcasc":
             return fold - 1
@@ -331,3 +331,15 @@ class Cccii:
 
     def rings(self):
         return []
+
+    def sizing_table(self):
+        """One row a device at tt, 27 C and code 8: part, drain, flavour, W, L, fingers, current and gm/ID."""
+        groups = {}
+        for key, name, drain, source, flavour, w, l, gate in self.devices():
+            groups.setdefault((key, drain, source, gate, flavour, w, l), []).append(name)
+        rows = []
+        for (key, drain, source, gate, flavour, w, l), names in groups.items():
+            current = self.finger_current(key, drain) * CODES[8]
+            point = sizing.operating(flavour, w, l, current)
+            rows.append((key, drain, flavour, w, l, len(names), current * len(names), point.gm_id))
+        return rows
