@@ -1,5 +1,4 @@
 # Folded CCCII(+-) with a translinear X stage
-import math
 import re
 from dataclasses import dataclass, field
 
@@ -11,7 +10,6 @@ from . import sizing
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
 CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
-SUPPLY_LOW = 1.62
 HOT = 85
 CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 
@@ -22,7 +20,6 @@ CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) 
 class Target:
     """What the sizing is asked to meet."""
 
-    vcm: float = 0.75
     fold: int = 3
     loop_gm_id: float = 15.0
     loop_gm_id_n: float = 24.0
@@ -96,7 +93,6 @@ class Cccii:
 
         # copy mirrors, sized against their gate voltage at ss and 85 C, with wide cascodes whose
         # gates sit on the mirror's own input
-        from .. import gmid
         limit = t.diode_vgs
         sizes["copy_n"] = sizing.diode_for_headroom("nfet_01v8", fold_current, worst, limit, t.copy_sigma_n)
         sizes["copy_p"] = sizing.diode_for_headroom("pfet_01v8_lvt", fold_current, worst, limit, t.copy_sigma_p)

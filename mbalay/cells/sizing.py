@@ -52,6 +52,15 @@ def operating(flavour, w, l, current, corner="tt", temp=27, vds=0.9):
                        corner=corner, temp=temp, vds=vds)
 
 
+def least_length(excess, low, high, message):
+    """The shortest length on the size grid between low and high at which excess(length) reaches 0."""
+    if excess(low) >= 0:
+        return on_grid(low)
+    if excess(high) < 0:
+        raise kit.ParameterError(message)
+    return on_grid(bisect(excess, low, high))
+
+
 def for_area(flavour, current, gm_id, area, vds=0.9):
     """Length and width at a gm/ID whose gate area is at least area (um2), at tt and 27 C."""
     low, high = length_range(flavour)
@@ -59,13 +68,8 @@ def for_area(flavour, current, gm_id, area, vds=0.9):
     def excess(length):
         return gmid.lookup(flavour, length, current, gm_id, vds=vds).w * length - area
 
-    if excess(low) >= 0:
-        length = low
-    elif excess(high) < 0:
-        raise kit.ParameterError(f"{flavour}: {area:.1f} um2 at gm/ID {gm_id:g} needs a length above {high} um")
-    else:
-        length = bisect(excess, low, high)
-    length = on_grid(length)
+    length = least_length(excess, low, high,
+                          f"{flavour}: {area:.1f} um2 at gm/ID {gm_id:g} needs a length above {high} um")
     return on_grid(gmid.lookup(flavour, length, current, gm_id, vds=vds).w), length
 
 
@@ -95,14 +99,8 @@ def matched_vgs(flavour, current, vgs, area, vds=0.9):
         feasible.append(length)
     if not feasible:
         raise kit.ParameterError(f"{flavour}: no length carries {current * 1e6:.3g} uA at Vgs {vgs:.3f} V")
-    low = feasible[0]
-    if excess(low) >= 0:
-        length = low
-    elif excess(high) < 0:
-        raise kit.ParameterError(f"{flavour}: {area:.1f} um2 at Vgs {vgs:.3f} V needs a length above {high} um")
-    else:
-        length = bisect(excess, low, high)
-    length = on_grid(length)
+    length = least_length(excess, feasible[0], high,
+                          f"{flavour}: {area:.1f} um2 at Vgs {vgs:.3f} V needs a length above {high} um")
     return on_grid(gmid.lookup(flavour, length, current, gm_id_at(length), vds=vds).w), length
 
 
