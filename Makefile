@@ -4,7 +4,8 @@ JOBS ?= 2
 
 # one thread per ngspice run
 export OMP_NUM_THREADS = 1
-CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings configurations run once outside CI
+CONFIGS = $(filter-out %.limits.toml %_crossings.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all install layouts rings centroids test pytest signoff clean
 

@@ -55,6 +55,8 @@ def build(cell, root="build"):
         shutil.copy(path, root / "mag" / cell.name / path.name)
     shutil.copy(work / f"{cell.name}.gds", root / "gds" / f"{cell.name}.gds")
     (root / "spice" / f"{cell.name}.spice").write_text(netlist)
+    if hasattr(cell, "headroom_include"):
+        (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
     if rings:
         sidecar = {"cell": cell.name, "rings": rings}
         (root / "spice" / f"{cell.name}.rings.json").write_text(json.dumps(sidecar, indent=1) + "\n")
@@ -82,7 +84,7 @@ def remove(cell, root="build"):
 def _job(cell, root):
     start = time.monotonic()
     try:
-        schematic(cell, root) if cell.name in {known.name for known in CELLS} else build(cell, root)
+        build(cell, root)
     except (kit.ParameterError, magic.MagicError) as error:
         remove(cell, root)
         return cell.name, str(error), time.monotonic() - start

@@ -5,8 +5,10 @@ from dataclasses import dataclass, field
 from .. import kit
 from ..primitives import CascodeMirror, Mirror, Pockets
 from ..primitives.diodes import Diodes
+from ..magic import Script
 from ..spice import Instance, Subcircuit
 from . import sizing
+from .floor import Floor
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
 CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
@@ -244,7 +246,7 @@ class Cccii:
         return "".join(part.netlist() + "\n" for part in parts.values()) + top.text()
 
     # headroom
-    def devices(self):
+    def transistors(self):
         """Every transistor as (part, device, drain net, source net, flavour, w, l), nets as the cell sees them."""
         found = []
         nets = self.connections()
@@ -281,7 +283,7 @@ class Cccii:
     def headroom_terms(self):
         """Every transistor but the bias diodes, with its Vdsat at each CI corner and code from the tables."""
         terms = []
-        for key, name, drain, source, flavour, w, l, gate in self.devices():
+        for key, name, drain, source, flavour, w, l, gate in self.transistors():
             if key in ("diodes", "stack", "pcp", "plow") or gate == drain:
                 continue
             vdsat = {}
@@ -325,13 +327,44 @@ class Cccii:
         lines.append(f"Bheadroom headroom 0 V = {expression}")
         return "\n".join(lines) + "\n"
 
-    def rings(self):
+    # layout
+    def floor(self, mags):
+        """Lower tier: the bias mirrors. Upper tier: the loop with the bias cascodes, every copy mirror
+        in one stack with its cascodes and common-gate devices, so that no copy node leaves its
+        channel, and the bias diodes."""
+        lower = ["nv", "nm", "pm"]
+        if self.zn:
+            copies = ["cgp", "d4", "d1", "d3", "pcasc", "d2", "cgn"]
+        else:
+            copies = ["cgp", "d1", "pcasc", "d2", "cgn"]
+        upper = [["loopn", "loopp", "bcasc"], copies, ["plow", "pcp", "diodes", "stack"]]
+        return Floor(lower, upper, self.parts(), self.connections(), mags, self.ports, quiet=self.quiet_nets())
+
+    def quiet_nets(self):
+        """Signal nets that sit at a fixed voltage or follow VSSA; they keep clear of the bias nets,
+        which follow VDDA."""
+        return ["X", "Y", "F", "G", "A", "BN", "IN1", "IN4"] + [net for net in self.ports if net.startswith("Z")]
+
+    def devices(self):
         return []
+
+    def reads(self):
+        return [part.name for part in self.parts().values()]
+
+    def assemble(self, mags):
+        script = Script()
+        script.add(f"cellname create {self.name}", f"load {self.name}", "snap internal")
+        self._floor = self.floor(mags)
+        self._rings = self._floor.draw(script)
+        return script
+
+    def rings(self):
+        return getattr(self, "_rings", [])
 
     def sizing_table(self):
         """One row a device at tt, 27 C and code 8: part, drain, flavour, W, L, fingers, current and gm/ID."""
         groups = {}
-        for key, name, drain, source, flavour, w, l, gate in self.devices():
+        for key, name, drain, source, flavour, w, l, gate in self.transistors():
             groups.setdefault((key, drain, source, gate, flavour, w, l), []).append(name)
         rows = []
         for (key, drain, source, gate, flavour, w, l), names in groups.items():

@@ -183,7 +183,8 @@ class RowCell:
     def rings(self):
         return []
 
-    def sizes(self):
+    def kinds(self):
+        """Each distinct (flavour, w, l) of the rows, in order."""
         sizes = []
         for row in self.rows():
             if (row.flavour, row.w, row.l) not in sizes:
@@ -191,7 +192,7 @@ class RowCell:
         return sizes
 
     def cell_of(self, row):
-        return f"{self.name}_dev{self.sizes().index((row.flavour, row.w, row.l))}"
+        return f"{self.name}_dev{self.kinds().index((row.flavour, row.w, row.l))}"
 
     def devices(self):
         return [row.device(self.cell_of(row)) for row in self._distinct()]
