@@ -14,9 +14,8 @@ Every row gives the failing case, the fix (for the R rows, the change now in
 the test or run that covers it. No limit of the specification was eased to
 close any row. Rows C1 to C9 restate *Design review of the mbalay plan*,
 sections Review of the cell plan and Review of the copy mirrors. The project
-holds the primitives of ``signoff/primitives.toml`` and the CCCII(±) on its
-schematic (``signoff/cccii.toml``). A row whose test runs only on the schematic
-stays open until the layout is extracted.
+holds the primitives of ``signoff/primitives.toml`` and the CCCII(±) with its
+layout (``signoff/cccii.toml``, every row on the extracted netlists).
 
 Severity has the meaning given in *Design review of the mbalay plan*: **H**
 fails a binding row at a CI corner (tt, ss hot, ff cold) or breaks the block;
@@ -39,14 +38,14 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - With only the loop devices in ``_lvt``, a ``pfet_01v8`` X-branch diode needs 0.87 V at 0.75 uA at ss, 85 C, 1.62 V, so the upper X device keeps 22 to 27 mV; Rx rises from 41 kOhm to as much as 93 kOhm and f0 drops to 91 to 129 kHz against the 150 kHz minimum. At ss, -40 C, 1.62 V the stack asks 0.18 V more than the supply and the integrator ends on a rail.
      - H
      - The X-branch mirror diodes, Z copies and VCM stages are ``_lvt`` as well; a 10/1 ``_lvt`` diode leaves 0.44 V (Rx 35 kOhm) at ss 85 C and 0.23 V (Rx 50 kOhm) at ss -40 C. A headroom rule applies at every corner and crossing: each device of the stack keeps Vds of at least 4 UT plus 50 mV, and X sources and sinks 2 IB within 60 mV (*mbalay architecture*, The CCCII(±)).
-     - The ``headroom`` row of ``signoff/cccii.toml`` (``cccii_headroom`` bench, codes 0, 8 and 15, X driven at 0 and +-2 IB, tt, ss and ff, on the schematic), which runs but is not met yet (-195 mV at ss code 0, pending row ``cccii:spec:headroom/schematic``); the crossings come with the layout.
+     - The ``headroom`` row of ``signoff/cccii.toml`` (``cccii_headroom`` bench, codes 0, 8 and 15, X driven at 0 and +-2 IB, tt, ss and ff, on the extracted layout), which runs but is not met (-195 mV at ss code 0, pending row ``cccii:spec:headroom``), and the same row at the four crossings in ``signoff/cccii_crossings.toml`` (CCCII datasheet, Crossings).
      - open
    * - R2
      - The paper's Rx expression describes a different loop.
      - This loop obeys Rx = 1/(gm,n + gm,p): at code 8, tt, the operating point gives 35.5 kOhm, whereas (2 sqrt(2 Keff IB))^-1 with K taken from gm^2/(2 ID) gives 72.5 kOhm, the value of a series loop. The overdrives are -95 mV (NMOS) and -112 mV (PMOS), so a Keff drawn from Vov has no meaning.
      - M
      - The architecture states this loop's own law; the study prints the paper's expression beside it and reports it out of range wherever the overdrive is not positive (*mbalay architecture*, The CCCII(±) and Studies).
-     - The Rx and K study: AC-measured Rx times (gm,n + gm,p) between 0.9 and 1.1 at codes 0, 8 and 15, and a study test that requires the paper's formula to be reported out of range at code 8.
+     - The Rx study (``python3 -m mbalay.study.rx`` on the extracted netlists, Rx study page): the loop's law is within 0.4 % of Rx by AC at codes 8 and 15 at tt, ss and ff and at code 0 at ff, but 1.141 at tt and 1.693 at ss at code 0, where the NMOS output has 28 mV and -5 mV of Vds (pending row ``study:rx``). ``tests/test_study_rx.py`` requires the paper's expression to be reported out of range at code 8. The K half comes with the MO-CCCA.
      - open
    * - R3
      - A shared VCM buffer sits in series with Rx.
@@ -88,7 +87,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Thirty tt_mm samples (seeds 1 to 30) at code 8, with only the CCCIIs mismatched: loop 4/1 and copies 16/1 gave mean Q 0.943, sigma 0.074 and minimum 0.805; 8/2 and 25/2 gave a maximum of 1.172; copies of 16/4 and 50/4 doubled nominal Q through excess phase. A copy at gm/ID 22 with sigma(Vt) of 3.9 mV is off by about 9 %.
      - H
      - Only the loop devices run near gm/ID 20; copies and mirrors are sized for matching by area, each copy's sigma below 1.5 %, within the headroom rule; sigma(Q) budget of 4 % for both cells together (*mbalay architecture*, The CCCII(±)).
-     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: 1.31 % (30 samples) and 1.33 % (300 samples) for ZP1 of CCCII1 at tt, code 8, on the schematic, with every other copy printed by the bench (1.2 to 1.75 % over 300 samples); the biquad rows ``q_unity_mc`` are not built.
+     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: ZP1_SIGMA for ZP1 of CCCII1 at tt, code 8, on the extracted layout, with every other copy printed by the bench; the biquad rows ``q_unity_mc`` are not built.
      - open
    * - R9
      - Full scale overdrives the low codes, and class-A bias sags when cold.
@@ -144,22 +143,22 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - A copy mirror sized for 1.5 % with 60 um2 devices and three copies has its pole at 1.26 MHz at code 8, 6.3 times f0, which is about 9 degrees at f0. The 10 kHz transfer still reads 0.9999, but the loop then puts Q near 1.9 to 2.4 and f0 near 244 kHz at tt, and the pole ratio is the same at every code.
      - H
      - A phase row for every copy at the f0 of its code, copies at low gm/ID with little node capacitance, copy sigma of 2 % from the Q budget, the nominal excess phase taken out in the Q code mapping (*mbalay architecture*, The CCCII(±) and Budgets).
-     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the schematic: Z- met (4.44 degrees at ss code 15), Z+ not met yet (3.79 degrees at ss code 15, pending). ``k_phase`` and ``q_unity`` are not built.
+     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the extracted layout: not met (4.94 and 5.89 degrees at ss code 15, against 3.79 and 4.44 on the schematic; three layouts in the CCCII datasheet, pending). ``k_phase`` and ``q_unity`` are not built.
      - open
    * - C2
      - A flat 30 nS for each copy does not protect the ripple row.
      - At Q code 0 (K = 4), code 15 and 10 kHz, five copies at 1.5 nA each reach LP with gains of 4, 4, 1, 1 and 1, which is 16.5 nA against the 12.5 nA core budget.
      - M
      - At most 6 nS for each copy up to 360 kHz and 30 nS above, where the paths to LP fall off (*mbalay architecture*, Budgets).
-     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml``, not met yet (42.2 and 42.1 nS at ff code 15, pending); the MO-CCCA rows and the biquad ripple bench are not built.
+     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml`` on the extracted layout, not met (81.9 and 228 nS at ff code 15, against 42.2 and 42.1 nS on the schematic; three layouts in the CCCII datasheet, pending); the MO-CCCA rows and the biquad ripple bench are not built.
      - open
    * - C3
      - The Rx window was wider than the f0 row allows.
      - A window of 28 to 56 kOhm on 20 pF maps to 127 kHz at ss and 319 kHz at ff with the MiM corners, and a fixed IB in the bench hides the PTAT share.
      - M
      - A window for each corner from f0 of 150 to 250 kHz, with IB following the reference mix with temperature (*mbalay architecture*, The CCCII(±)).
-     - ``rx_mid_tt``, ``rx_mid_ss`` and ``rx_mid_ff`` of ``signoff/cccii.toml`` with the 40 % PTAT bias of the benches: 43.0, 43.7 and 42.4 kOhm on the schematic, all met.
-     - open until extraction
+     - ``rx_mid_tt``, ``rx_mid_ss`` and ``rx_mid_ff`` of ``signoff/cccii.toml`` with the 40 % PTAT bias of the benches: 43.06, 43.74 and 42.43 kOhm on the extracted layout, all met. The f0 rows of the biquad are not built.
+     - open (met in the cell; the biquad rows are not built)
    * - C4
      - The MO-CCCA current row ran where the cell draws least.
      - At code 15, IA1 is 0.89 uA at Q code 0 and 7.1 uA at Q code 7, so a cell that meets 28 uA at Q code 0 draws 34 uA or more at Q code 7.
@@ -172,28 +171,28 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Loop devices sized only for gm/ID 20 (nfet_01v8_lvt 1.2/1 um, pfet_01v8_lvt 10/1 um) give threshold sigmas of 5.9 and 3.4 mV and a sigma of Rx1/Rx2 near 14 %, so sigma(Q) and sigma(f0) near 7 %, and the 30-sample rows pass or fail by seed.
      - M
      - ``rx_match`` at most 4 %, with the loop devices sized by area as well (*mbalay architecture*, The CCCII(±)).
-     - ``rx_match`` of ``signoff/cccii.toml`` (CCCII1 against CCCII2 at code 8): 3.27 % with 30 samples and 3.71 % with 300 on the schematic. The first sizing gave 8.9 %, because the bias mirrors that feed the translinear loop were too small, and 4.37 % at 300 samples before their area was raised. ``q_unity_mc`` and ``f0_mid_mc`` are not built.
-     - open until extraction
+     - ``rx_match`` of ``signoff/cccii.toml`` (CCCII1 against CCCII2 at code 8): RX_SIGMA on the extracted layout (3.27 % and 3.71 % on the schematic). The first sizing gave 8.9 %, because the bias mirrors that feed the translinear loop were too small, and 4.37 % at 300 samples before their area was raised. ``q_unity_mc`` and ``f0_mid_mc`` are not built.
+     - open (met in the cell; the biquad rows are not built)
    * - C6
      - A Z- passes two mirrors in each half.
      - A Z- must source the NMOS half and sink the PMOS half, so its phase is the sum of two poles. A search of 60 sizes for each flavour at code 15, tt, found at best 3.9 degrees at 2.0 % against the 3 degree row, while a Z+ reached 1.3 degrees at 1.9 %.
      - H
      - The damping path takes its sign from a differential MO-CCCA input, so the one Z- left in the loop is CCCII2's -L into C1. Z- has its own row at 5 degrees, and the fold runs at 3 IB (*mbalay architecture*, The CCCII(±)).
-     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``, met on the schematic (4.44 degrees at ss code 15); ``input_balance`` of the MO-CCCA is not built.
-     - open until extraction
+     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``: met on the schematic (4.44 degrees at ss code 15) but not on the extracted layout (5.89 degrees, pending); ``input_balance`` of the MO-CCCA is not built.
+     - open
    * - C7
      - Body effect carried VDDA into F.
      - With the n-well of the PMOS common-gate device on VDDA, F moved by 0.14 of the ripple and every Z saw 15 to 44 nS from VDDA at code 15, against 6 nS.
      - H
      - That device, and every PMOS whose drain or source is a signal node, sits in an n-well tied to its own source (*mbalay architecture*, The CCCII(±)). In the cell they are ``Pockets`` of pfet_01v8_lvt, bulk on source.
-     - ``vdda_gm`` of ``signoff/cccii.toml``, not met yet (pending); the wells are drawn with the layout.
+     - ``vdda_gm`` of ``signoff/cccii.toml``, not met (81.9 nS at ff code 15 on the extracted layout, pending). The wells are drawn: ``cgp``, ``loopp``, ``pcasc`` and ``bcasc`` are ``Pockets`` of pfet_01v8_lvt with bulk on source, and LVS with device sizes passes on both cells.
      - open
    * - C8
      - The fold diodes had no room at ss and 85 C.
      - F must stay below about 1.27 V at 1.62 V, and an nfet_01v8 0.5/8 um diode needs 1.31 V at 2.5 uA. The 4 UT + 50 mV rule also ignored the saturation voltage of copies in strong inversion.
      - M
      - The fold diodes are sized at ss, 85 C and the largest half-current, and the headroom rule takes the larger of 4 UT + 50 mV and Vdsat + 50 mV (*mbalay architecture*, The CCCII(±)). ``sizing.diode_for_headroom`` sizes them so, against a gate voltage of 0.9 V at 3 IB.
-     - ``headroom`` of ``signoff/cccii.toml``, with Vdsat from the gm/ID tables at each corner and code; not met yet (-195 mV at ss code 0, pending).
+     - ``headroom`` of ``signoff/cccii.toml`` on the extracted layout, with Vdsat from the gm/ID tables at each corner and code; not met (-195 mV at ss code 0, pending).
      - open
    * - C9
      - The DC offset of the fold reaches the outputs.

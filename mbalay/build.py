@@ -63,19 +63,10 @@ def build(cell, root="build"):
     return cell.name
 
 
-def schematic(cell, root="build"):
-    """Write a cell that has no layout yet: its netlist and its headroom expression."""
-    root = Path(root)
-    cell.check()
-    (root / "spice").mkdir(parents=True, exist_ok=True)
-    (root / "spice" / f"{cell.name}.spice").write_text(cell.netlist())
-    (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
-    return cell.name
-
-
 def remove(cell, root="build"):
     root = Path(root)
     for path in (root / "gds" / f"{cell.name}.gds", root / "spice" / f"{cell.name}.spice",
+                 root / "spice" / f"{cell.name}.headroom.inc",
                  root / "spice" / f"{cell.name}.rings.json"):
         path.unlink(missing_ok=True)
     shutil.rmtree(root / "mag" / cell.name, ignore_errors=True)

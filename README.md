@@ -33,11 +33,11 @@ signed off.
 
 | Path | Contents |
 |---|---|
-| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the CCCII(±)), `checks/` (ring and centroid checks) |
+| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the CCCII(±) and its floorplan), `checks/` (ring and centroid checks), `study/` (the Rx study) |
 | `benches/` | ngspice testbenches |
-| `signoff/` | configurations, the locked specification, `pending` |
+| `signoff/` | configurations, the locked specification, `pending`; `*_crossings.toml` run once outside CI (`signoff run signoff/cccii_crossings.toml`) |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | user guide of the primitives, sizing for matching, the gm/ID tables, the CCCII(±) datasheet, rules for the biquad benches, and the design review table |
+| `doc/` | user guide of the primitives, sizing for matching, the gm/ID tables, the CCCII(±) datasheet, the Rx study, rules for the biquad benches, and the design review table |
 
 `build/` holds everything that is made: `build/gds/`, `build/mag/CELL/`,
 `build/spice/`, and one run folder for each cell in `build/run/`.
