@@ -45,7 +45,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - This loop obeys Rx = 1/(gm,n + gm,p): at code 8, tt, the operating point gives 35.5 kOhm, whereas (2 sqrt(2 Keff IB))^-1 with K taken from gm^2/(2 ID) gives 72.5 kOhm, the value of a series loop. The overdrives are -95 mV (NMOS) and -112 mV (PMOS), so a Keff drawn from Vov has no meaning.
      - M
      - The architecture states this loop's own law; the study prints the paper's expression beside it and reports it out of range wherever the overdrive is not positive (*mbalay architecture*, The CCCII(±) and Studies).
-     - The Rx study (``python3 -m mbalay.study.rx`` on the extracted netlists, Rx study page): the loop's law is within 0.4 % of Rx by AC at codes 8 and 15 at tt, ss and ff and at code 0 at ff, but 1.141 at tt and 1.693 at ss at code 0, where the NMOS output has 28 mV and -5 mV of Vds (pending row ``study:rx``). ``tests/test_study_rx.py`` requires the paper's expression to be reported out of range at code 8. The K half comes with the MO-CCCA.
+     - The Rx study (``python3 -m mbalay.study.rx`` on the extracted netlists, Rx study page): the loop's law is within 0.4 % of Rx by AC at codes 8 and 15 at tt, ss and ff and at code 0 at ff, but 1.141 at tt and 1.693 at ss at code 0, where the NMOS output has 28 mV and -5 mV of Vds (pending row ``study:rx_k``). ``tests/test_study_rx.py`` requires the paper's expression to be reported out of range at code 8. The K half comes with the MO-CCCA.
      - open
    * - R3
      - A shared VCM buffer sits in series with Rx.
