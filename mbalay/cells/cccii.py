@@ -354,8 +354,7 @@ class Cccii:
     def assemble(self, mags):
         script = Script()
         script.add(f"cellname create {self.name}", f"load {self.name}", "snap internal")
-        self._floor = self.floor(mags)
-        self._rings = self._floor.draw(script)
+        self._rings = self.floor(mags).draw(script)
         return script
 
     def rings(self):

@@ -111,7 +111,7 @@ class Floor:
             calm = [net for net in order if net in self.quiet]
             order = loud + ([self.shield] if self.shield in order else [])
             for net in calm:
-                order += [None, net] if self.quiet else [net]
+                order += [None, net]
             columns.append({net: kit.snap(x + (k + 0.5) * PITCH) for k, net in enumerate(order) if net})
             x = kit.snap(x + len(order) * PITCH + CLEAR)
             stack_x.append(x)
@@ -224,7 +224,8 @@ class Floor:
 
     def wiring(self, net):
         """Drawn length in um of a net's stubs, columns and street track, for the datasheet."""
-        self.plan() if not hasattr(self, "offsets") else None
+        if not hasattr(self, "offsets"):
+            self.plan()
         total, ys = 0.0, {}
         for channel, keys in enumerate(self.served):
             for key in keys:
