@@ -38,6 +38,15 @@ def build(cell, root="build"):
     """Build one cell; its outputs land in build/ only when every step passed."""
     root = Path(root)
     cell.check()
+    netlist = cell.netlist()
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    if not getattr(cell, "drawn", True):
+        # a cell whose layout is not drawn yet publishes its netlist and headroom include only
+        remove(cell, root)
+        (root / "spice" / f"{cell.name}.spice").write_text(netlist)
+        if hasattr(cell, "headroom_include"):
+            (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
+        return cell.name
     work = root / "run" / cell.name
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
@@ -45,7 +54,6 @@ def build(cell, root="build"):
     script = magic.Script()
     script.add(f"load {cell.name}", f"gds write {cell.name}.gds")
     magic.run(script, work, cell.kit, f"{cell.name}_gds")
-    netlist = cell.netlist()
     rings = cell.rings()
 
     # publish

@@ -7,7 +7,7 @@ from ..primitives import CascodeMirror, Mirror, Pockets
 from ..primitives.diodes import Diodes
 from ..magic import Script
 from ..spice import Instance, Subcircuit
-from . import sizing
+from . import headroom, sizing
 from .floor import Floor
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
@@ -300,32 +300,8 @@ class Cccii:
         The margin is Vds less the larger of 4 UT + 50 mV and Vdsat + 50 mV. UT follows the simulation
         temperature, and Vdsat comes from the tables at the CI corner of that temperature and at the code
         parameter's nearest tabulated code, so a crossing corner is judged with its temperature's corner."""
-        ports = set(self.ports)
-
-        def probe(net):
-            return f"v({net.lower()})" if net in ports else f"v({instance}.{net.lower()})"
-
-        def pick(values):
-            by_corner = {}
-            for corner in CORNER_TEMPS:
-                low, middle, high = (values[(corner, code)] + 0.05 for code in (0, 8, 15))
-                by_corner[corner] = f"({{code}} < 4 ? {low:.4f} : ({{code}} < 12 ? {middle:.4f} : {high:.4f}))"
-            return f"(temper < 0 ? {by_corner['ff']} : (temper < 56 ? {by_corner['tt']} : {by_corner['ss']}))"
-
-        floor = f"(4*{sizing.K_OVER_Q}*(temper+273.15)+0.05)"
-        lines = [f"* {self.name}: least Vds margin over the X stack, fold, copy mirrors and bias outputs",
-                 f"* written by mbalay.cells.cccii; needs .param code"]
-        names = []
-        for number, (_, drain, source, polarity, vdsat) in enumerate(self.headroom_terms()):
-            first, second = (drain, source) if polarity == "n" else (source, drain)
-            lines.append(f"Bheadroom{number} headroom{number} 0 V = {probe(first)}-{probe(second)}"
-                         f"-max({floor},{pick(vdsat)})")
-            names.append(f"v(headroom{number})")
-        expression = names[0]
-        for name in names[1:]:
-            expression = f"min({expression},{name})"
-        lines.append(f"Bheadroom headroom 0 V = {expression}")
-        return "\n".join(lines) + "\n"
+        return headroom.include(f"{self.name}: least Vds margin over the X stack, fold, copy mirrors and bias outputs",
+                                "mbalay.cells.cccii", self.ports, self.headroom_terms(), instance)
 
     # layout
     def floor(self, mags):

@@ -14,13 +14,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from ..cells import CELLS
+from ..cells import CELLS as ALL_CELLS
+from ..cells.cccii import Cccii
 from ..cells.sizing import ptat_current
 from ..gmid.sweep import model_library
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python3 -m mbalay.study.rx"
 PAPER = "A new current-mode current-controlled SIMO-type universal filter, section 2"
+# the study covers the CCCII cells only
+CELLS = [cell for cell in ALL_CELLS if isinstance(cell, Cccii)]
 SIGNOFF_NETLISTS = [ROOT / "build" / "signoff" / "cccii" / "netlists" / f"{cell.name}.spice" for cell in CELLS]
 RUN_FOLDER = ROOT / "build" / "study" / "rx"
 CORNER_FILE = ROOT / "signoff" / "corners.limits.toml"
@@ -438,21 +441,17 @@ def evaluate(cell, corner, code, op, rx_ac):
                  current["n"], current["p"], vds["n"], vds["p"])
 
 
-def run_point(cell, netlist, corner, code, folder):
-    """One ngspice run of one cell, corner and code in a folder of its own, emptied first."""
-    label = f"{cell} {corner.name} code {code}"
-    ports, devices = flatten(netlist, cell)
-    loop = find_loop(devices, cell_sizes(cell), f"{netlist}")
-    text, names = deck(cell, ports, Path(netlist).resolve(), corner, code, loop)
+def run_deck(text, folder, label, name="rx.sp"):
+    """One ngspice run of a deck in a folder of its own, emptied first, with one thread."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "rx.sp").write_text(text)
+    (folder / name).write_text(text)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     # run with one thread and the folder's own start-up file
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "rx.sp"], cwd=folder, env=environment, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True,
                               text=True, errors="replace", timeout=TIMEOUT)
     except FileNotFoundError:
         raise StudyError("ngspice is not on PATH") from None
@@ -465,6 +464,15 @@ def run_point(cell, netlist, corner, code, folder):
     errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
     if errors:
         raise StudyError(f"{label}: ngspice reported '{errors[0]}', see {log}")
+
+
+def run_point(cell, netlist, corner, code, folder):
+    """One ngspice run of one cell, corner and code."""
+    label = f"{cell} {corner.name} code {code}"
+    ports, devices = flatten(netlist, cell)
+    loop = find_loop(devices, cell_sizes(cell), f"{netlist}")
+    text, names = deck(cell, ports, Path(netlist).resolve(), corner, code, loop)
+    run_deck(text, folder, label)
 
     # read both files back
     op = read_values(folder / OP_FILE, names)
@@ -530,7 +538,8 @@ def verdict(points, failures, planned):
 
 # command
 
-def stage(netlists, folder):
+def stage(netlists, folder, hint="run signoff run signoff/cccii.toml past its pex step, or give the netlists as "
+                                 "arguments"):
     """Copy each netlist into the run folder, because a later signoff run empties its own folder."""
     staged = []
     inputs = folder / "inputs"
@@ -538,8 +547,7 @@ def stage(netlists, folder):
     for path in netlists:
         path = Path(path).resolve()
         if not path.is_file():
-            raise StudyError(f"{path}: no such netlist (run signoff run signoff/cccii.toml past its pex step, "
-                             "or give the netlists as arguments)")
+            raise StudyError(f"{path}: no such netlist ({hint})")
         if folder.resolve() in path.parents:
             staged.append(path)
             continue

@@ -33,11 +33,11 @@ signed off.
 
 | Path | Contents |
 |---|---|
-| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the CCCII(±) and its floorplan), `checks/` (ring and centroid checks), `study/` (the Rx study) |
+| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the CCCII(±) with its floorplan, and the MO-CCCA), `checks/` (ring and centroid checks), `study/` (the Rx and K studies) |
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, the locked specification, `pending`; `*_crossings.toml` run once outside CI (`signoff run signoff/cccii_crossings.toml`) |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | user guide of the primitives, sizing for matching, the gm/ID tables, the CCCII(±) datasheet, the Rx study, rules for the biquad benches, and the design review table |
+| `doc/` | user guide of the primitives, sizing for matching, the gm/ID tables, the CCCII(±) datasheet, the Rx and K studies, rules for the biquad benches, and the design review table |
 
 `build/` holds everything that is made: `build/gds/`, `build/mag/CELL/`,
 `build/spice/`, and one run folder for each cell in `build/run/`.
