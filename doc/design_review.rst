@@ -14,8 +14,9 @@ Every row gives the failing case, the fix (for the R rows, the change now in
 the test or run that covers it. No limit of the specification was eased to
 close any row. Rows C1 to C9 restate *Design review of the mbalay plan*,
 sections Review of the cell plan and Review of the copy mirrors. The project
-holds the primitives of ``signoff/primitives.toml`` and the CCCII(±) with its
-layout (``signoff/cccii.toml``, every row on the extracted netlists).
+holds the primitives of ``signoff/primitives.toml``, the CCCII(±) with its
+layout (``signoff/cccii.toml``, every row on the extracted netlists) and the
+MO-CCCA on its schematic (``signoff/mocca.toml``).
 
 Severity has the meaning given in *Design review of the mbalay plan*: **H**
 fails a binding row at a CI corner (tt, ss hot, ff cold) or breaks the block;
@@ -73,7 +74,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - The MO-CCCA output driving C1 had a fixed 2 uA bias. At code 0 Rx is about 190 kOhm, and the 1.6 MOhm of an uncascoded sink plus 40 nA of DC imbalance (2 IB is 140 nA) gave Q of 0.78, 0.81 and 0.73 at tt, ss and ff against the 0.85 minimum; the CCCIIs alone reached only 0.88.
      - H
      - IA1 and IA2 come from the f0 DAC, so they scale with IB and K keeps its ratio at every f0 code; both halves of every output driving C1 or C2 are cascoded (*mbalay architecture*, Bias and reference).
-     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list). The DAC primitive draws several matched, cascoded outputs from one array (``mbalay_dac_n4x3``, row ``dac_outputs_match``) and a PMOS DAC fed from another DAC's output (row ``dac_p4_dnl``).
+     - The biquad ac bench at f0 codes 0, 8 and 15 at tt, ss and ff, on the schematic with both cells at transistor level (row ``q_unity`` with its ``at`` list), not built yet. The DAC primitive draws several matched, cascoded outputs from one array (``mbalay_dac_n4x3``, row ``dac_outputs_match``) and a PMOS DAC fed from another DAC's output (row ``dac_p4_dnl``). In the MO-CCCA, IA1 and IA2 both follow the f0 code and every output is cascoded both ways: ``zout_ratio`` of ``signoff/mocca.toml`` is 2044 at f0 code 0 (limit 100), and ``k_law`` runs every Q code at codes 0, 8 and 15 but is not met (0.893 at ss code 15, Q code 0, on the schematic, pending).
      - open
    * - R7
      - A PTAT bias over-corrects Rx.
@@ -143,14 +144,14 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - A copy mirror sized for 1.5 % with 60 um2 devices and three copies has its pole at 1.26 MHz at code 8, 6.3 times f0, which is about 9 degrees at f0. The 10 kHz transfer still reads 0.9999, but the loop then puts Q near 1.9 to 2.4 and f0 near 244 kHz at tt, and the pole ratio is the same at every code.
      - H
      - A phase row for every copy at the f0 of its code, copies at low gm/ID with little node capacitance, copy sigma of 2 % from the Q budget, the nominal excess phase taken out in the Q code mapping (*mbalay architecture*, The CCCII(±) and Budgets).
-     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the extracted layout: not met (4.94 and 5.89 degrees at ss code 15, against 3.79 and 4.44 on the schematic; three layouts in the CCCII datasheet, pending). ``k_phase`` and ``q_unity`` are not built.
+     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the extracted layout: not met (4.94 and 5.89 degrees at ss code 15, against 3.79 and 4.44 on the schematic; three layouts in the CCCII datasheet, pending). ``k_phase`` of ``signoff/mocca.toml`` is not met on the schematic either (3.44 degrees at ss code 15, 2.59 at tt code 8, pending); ``q_unity`` is not built.
      - open
    * - C2
      - A flat 30 nS for each copy does not protect the ripple row.
      - At Q code 0 (K = 4), code 15 and 10 kHz, five copies at 1.5 nA each reach LP with gains of 4, 4, 1, 1 and 1, which is 16.5 nA against the 12.5 nA core budget.
      - M
      - At most 6 nS for each copy up to 360 kHz and 30 nS above, where the paths to LP fall off (*mbalay architecture*, Budgets).
-     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml`` on the extracted layout, not met (81.9 and 228 nS at ff code 15, against 42.2 and 42.1 nS on the schematic; three layouts in the CCCII datasheet, pending); the MO-CCCA rows and the biquad ripple bench are not built.
+     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml`` on the extracted layout, not met (81.9 and 228 nS at ff code 15, against 42.2 and 42.1 nS on the schematic; three layouts in the CCCII datasheet, pending), and of ``signoff/mocca.toml`` on the schematic, not met (30.5 and 57.5 nS at ss code 15, each output at Q codes 0, 3 and 7, pending); the biquad ripple bench is not built.
      - open
    * - C3
      - The Rx window was wider than the f0 row allows.
@@ -164,8 +165,8 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - At code 15, IA1 is 0.89 uA at Q code 0 and 7.1 uA at Q code 7, so a cell that meets 28 uA at Q code 0 draws 34 uA or more at Q code 7.
      - M
      - The row and the power bench at Q code 7, with a budget of 40 uA (*mbalay architecture*, The MO-CCCA).
-     - The MO-CCCA ``idd`` row, not built yet (pending row ``mocca:*``).
-     - open
+     - ``idd`` of ``signoff/mocca.toml`` at f0 code 15 and Q code 7, on the schematic: 34.3 uA at ss (limit 40). The power bench of the biquad is not built.
+     - open (met in the cell on the schematic; the layout and the biquad power bench are not built)
    * - C5
      - No row bounded Rx1/Rx2.
      - Loop devices sized only for gm/ID 20 (nfet_01v8_lvt 1.2/1 um, pfet_01v8_lvt 10/1 um) give threshold sigmas of 5.9 and 3.4 mV and a sigma of Rx1/Rx2 near 14 %, so sigma(Q) and sigma(f0) near 7 %, and the 30-sample rows pass or fail by seed.
@@ -178,7 +179,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - A Z- must source the NMOS half and sink the PMOS half, so its phase is the sum of two poles. A search of 60 sizes for each flavour at code 15, tt, found at best 3.9 degrees at 2.0 % against the 3 degree row, while a Z+ reached 1.3 degrees at 1.9 %.
      - H
      - The damping path takes its sign from a differential MO-CCCA input, so the one Z- left in the loop is CCCII2's -L into C1. Z- has its own row at 5 degrees, and the fold runs at 3 IB (*mbalay architecture*, The CCCII(±)).
-     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``: met on the schematic (4.44 degrees at ss code 15) but not on the extracted layout (5.89 degrees, pending); ``input_balance`` of the MO-CCCA is not built.
+     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``: met on the schematic (4.44 degrees at ss code 15) but not on the extracted layout (5.89 degrees, pending); ``input_balance`` of ``signoff/mocca.toml`` is met on the schematic (0.9996 at ff code 8; a swapped input fails it).
      - open
    * - C7
      - Body effect carried VDDA into F.

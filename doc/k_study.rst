@@ -93,92 +93,92 @@ Results
 
 The table below was printed by::
 
-    taskset -c 4-7 python3 -m mbalay.study.k
+    taskset -c 2-7 python3 -m mbalay.study.k
 
-on 2026-12-24 at 18:53 UTC, on the schematic netlist
-``build/spice/mbalay_mocca.spice`` as built at 18:51 UTC from the cell in the
-work tree at that time (SHA-1 ``1f606d22f9e97d035bdf41513257504141514b26``).
-The nine runs took 16 s on two cores. The run exited with 1, because 76 of
-the 288 ratios lie below 0.95. The worst ratio is 0.9115 at ff, f0 code 15,
-Q code 0. The four outputs agree with each other within 4e-7 of K, so on the
-schematic the output named in each row is picked by numerical noise.
+on 2026-12-24 at 19:30 UTC, on the schematic netlist
+``build/spice/mbalay_mocca.spice`` built from the cell that the MO-CCCA
+datasheet describes. The nine runs took 14 s. The run exited with 1, because
+92 of the 288 ratios lie outside 0.95 to 1.05. The worst ratio is 0.9023 at
+ff, f0 code 15, Q code 0. The four outputs agree with each other within
+1.3e-7 of K, so on the schematic the output named in each row is picked by
+numerical noise.
 
 ====== ==== ==== ======= ======= ======= ====== ======= ====== ======
 Corner f0   Q    IA2/IA1 I(S)    I(T)    K      K       Ratio  Output
        code code         (nA)    (nA)    AC     formula
 ====== ==== ==== ======= ======= ======= ====== ======= ====== ======
-tt     0    0    4.000   54.0    214.7   3.7452 3.9758  0.9420 OUT2
-tt     0    1    2.000   108.3   216.2   1.8950 1.9971  0.9489 OUT4
-tt     0    2    1.333   162.7   216.9   1.2706 1.3332  0.9531 OUT1
-tt     0    3    1.000   217.2   217.3   0.9561 1.0006  0.9556 OUT2
-tt     0    4    0.800   271.7   217.6   0.7661 0.8008  0.9567 OUT4
-tt     0    5    0.667   326.4   217.9   0.6386 0.6675  0.9566 OUT3
-tt     0    6    0.571   381.0   218.1   0.5466 0.5723  0.9552 OUT1
-tt     0    7    0.500   435.7   218.2   0.4769 0.5008  0.9523 OUT4
-tt     8    0    4.000   490.4   1955.8  3.7042 3.9878  0.9289 OUT1
-tt     8    1    2.000   983.7   1966.0  1.8931 1.9986  0.9472 OUT1
-tt     8    2    1.333   1477.7  1970.2  1.2789 1.3333  0.9592 OUT1
-tt     8    3    1.000   1971.9  1972.7  0.9684 1.0004  0.9680 OUT4
-tt     8    4    0.800   2466.2  1974.5  0.7804 0.8006  0.9748 OUT2
-tt     8    5    0.667   2960.5  1975.9  0.6542 0.6674  0.9802 OUT4
-tt     8    6    0.571   3454.7  1977.0  0.5634 0.5723  0.9846 OUT1
-tt     8    7    0.500   3948.8  1978.0  0.4950 0.5009  0.9882 OUT4
-tt     15   0    4.000   874.0   3477.9  3.6773 3.9792  0.9241 OUT1
-tt     15   1    2.000   1752.2  3499.0  1.8880 1.9969  0.9454 OUT1
-tt     15   2    1.333   2630.9  3506.7  1.2783 1.3329  0.9590 OUT2
-tt     15   3    1.000   3509.6  3511.2  0.9694 1.0005  0.9690 OUT1
-tt     15   4    0.800   4387.9  3514.3  0.7823 0.8009  0.9768 OUT1
-tt     15   5    0.667   5265.7  3516.7  0.6567 0.6678  0.9833 OUT1
-tt     15   6    0.571   6142.9  3518.5  0.5663 0.5728  0.9887 OUT4
-tt     15   7    0.500   7019.3  3520.1  0.4982 0.5015  0.9935 OUT3
-ss     0    0    4.000   58.0    224.6   3.6430 3.8751  0.9401 OUT2
-ss     0    1    2.000   116.4   231.8   1.8855 1.9909  0.9470 OUT3
-ss     0    2    1.333   175.0   233.3   1.2679 1.3328  0.9513 OUT3
-ss     0    3    1.000   233.7   234.0   0.9552 1.0012  0.9541 OUT3
-ss     0    4    0.800   292.5   234.5   0.7660 0.8016  0.9556 OUT3
-ss     0    5    0.667   351.3   234.8   0.6390 0.6684  0.9560 OUT3
-ss     0    6    0.571   410.2   235.1   0.5475 0.5731  0.9552 OUT3
-ss     0    7    0.500   469.1   235.3   0.4781 0.5017  0.9531 OUT3
-ss     8    0    4.000   528.0   2063.1  3.6288 3.9076  0.9286 OUT1
-ss     8    1    2.000   1058.7  2107.7  1.8805 1.9908  0.9446 OUT1
-ss     8    2    1.333   1589.9  2118.0  1.2721 1.3322  0.9549 OUT1
-ss     8    3    1.000   2121.0  2122.9  0.9632 1.0009  0.9623 OUT2
-ss     8    4    0.800   2651.7  2126.0  0.7760 0.8017  0.9679 OUT2
-ss     8    5    0.667   3182.1  2128.2  0.6502 0.6688  0.9722 OUT1
-ss     8    6    0.571   3711.9  2129.8  0.5598 0.5738  0.9757 OUT2
-ss     8    7    0.500   4241.0  2131.2  0.4917 0.5025  0.9784 OUT1
-ss     15   0    4.000   940.7   3635.8  3.5459 3.8648  0.9175 OUT4
-ss     15   1    2.000   1885.0  3741.1  1.8515 1.9847  0.9329 OUT1
-ss     15   2    1.333   2828.5  3764.6  1.2550 1.3309  0.9429 OUT1
-ss     15   3    1.000   3770.7  3775.0  0.9511 1.0011  0.9500 OUT2
-ss     15   4    0.800   4710.7  3781.1  0.7668 0.8027  0.9554 OUT3
-ss     15   5    0.667   5648.3  3785.3  0.6431 0.6702  0.9596 OUT2
-ss     15   6    0.571   6582.7  3788.4  0.5542 0.5755  0.9630 OUT1
-ss     15   7    0.500   7513.5  3790.8  0.4872 0.5045  0.9657 OUT1
-ff     0    0    4.000   49.1    195.9   3.7454 3.9896  0.9388 OUT4
-ff     0    1    2.000   98.4    196.7   1.8934 1.9986  0.9474 OUT4
-ff     0    2    1.333   147.9   197.1   1.2703 1.3333  0.9528 OUT4
-ff     0    3    1.000   197.4   197.5   0.9565 1.0002  0.9562 OUT3
-ff     0    4    0.800   247.0   197.7   0.7668 0.8003  0.9581 OUT4
-ff     0    5    0.667   296.7   197.9   0.6393 0.6670  0.9586 OUT4
-ff     0    6    0.571   346.4   198.1   0.5474 0.5717  0.9575 OUT4
-ff     0    7    0.500   396.2   198.2   0.4777 0.5003  0.9549 OUT4
-ff     8    0    4.000   445.9   1786.4  3.6778 4.0059  0.9181 OUT4
-ff     8    1    2.000   894.8   1790.9  1.8869 2.0014  0.9428 OUT1
-ff     8    2    1.333   1344.6  1793.4  1.2798 1.3338  0.9595 OUT4
-ff     8    3    1.000   1794.7  1795.1  0.9724 1.0002  0.9722 OUT4
-ff     8    4    0.800   2245.1  1796.4  0.7859 0.8001  0.9822 OUT4
-ff     8    5    0.667   2695.7  1797.4  0.6604 0.6668  0.9904 OUT4
-ff     8    6    0.571   3146.3  1798.3  0.5700 0.5716  0.9972 OUT4
-ff     8    7    0.500   3597.1  1799.1  0.5016 0.5001  1.0029 OUT1
-ff     15   0    4.000   795.0   3182.8  3.6492 4.0037  0.9115 OUT4
-ff     15   1    2.000   1594.6  3190.3  1.8826 2.0007  0.9410 OUT4
-ff     15   2    1.333   2395.3  3194.3  1.2810 1.3336  0.9605 OUT1
-ff     15   3    1.000   3196.4  3197.0  0.9754 1.0002  0.9752 OUT4
-ff     15   4    0.800   3997.7  3199.1  0.7897 0.8002  0.9868 OUT4
-ff     15   5    0.667   4799.0  3200.7  0.6646 0.6670  0.9965 OUT4
-ff     15   6    0.571   5600.4  3202.1  0.5745 0.5718  1.0047 OUT1
-ff     15   7    0.500   6401.7  3203.3  0.5063 0.5004  1.0118 OUT1
+tt     0    0    4.000   54.0    214.9   3.6890 3.9777  0.9274 OUT3
+tt     0    1    2.000   108.3   216.3   1.8728 1.9973  0.9377 OUT4
+tt     0    2    1.333   162.7   217.0   1.2593 1.3333  0.9444 OUT4
+tt     0    3    1.000   217.2   217.4   0.9501 1.0007  0.9495 OUT4
+tt     0    4    0.800   271.8   217.7   0.7636 0.8009  0.9534 OUT2
+tt     0    5    0.667   326.4   217.9   0.6386 0.6676  0.9565 OUT2
+tt     0    6    0.571   381.1   218.1   0.5489 0.5723  0.9590 OUT3
+tt     0    7    0.500   435.8   218.3   0.4813 0.5009  0.9609 OUT4
+tt     8    0    4.000   490.5   1956.6  3.6689 3.9887  0.9198 OUT1
+tt     8    1    2.000   983.8   1966.4  1.8786 1.9987  0.9399 OUT1
+tt     8    2    1.333   1477.8  1970.4  1.2706 1.3334  0.9529 OUT2
+tt     8    3    1.000   1972.0  1972.9  0.9630 1.0005  0.9625 OUT3
+tt     8    4    0.800   2466.3  1974.6  0.7767 0.8007  0.9701 OUT4
+tt     8    5    0.667   2960.6  1976.0  0.6517 0.6674  0.9764 OUT4
+tt     8    6    0.571   3454.8  1977.1  0.5618 0.5723  0.9816 OUT4
+tt     8    7    0.500   3948.9  1978.1  0.4940 0.5009  0.9862 OUT2
+tt     15   0    4.000   874.1   3479.1  3.6557 3.9801  0.9185 OUT4
+tt     15   1    2.000   1752.3  3499.4  1.8796 1.9970  0.9412 OUT1
+tt     15   2    1.333   2631.0  3507.0  1.2736 1.3329  0.9555 OUT1
+tt     15   3    1.000   3509.7  3511.4  0.9665 1.0005  0.9660 OUT1
+tt     15   4    0.800   4388.0  3514.4  0.7804 0.8009  0.9744 OUT1
+tt     15   5    0.667   5265.8  3516.8  0.6554 0.6678  0.9814 OUT1
+tt     15   6    0.571   6143.0  3518.6  0.5656 0.5728  0.9874 OUT1
+tt     15   7    0.500   7019.4  3520.2  0.4979 0.5015  0.9928 OUT4
+ss     0    0    4.000   58.1    226.3   3.6109 3.8979  0.9264 OUT1
+ss     0    1    2.000   116.5   232.1   1.8651 1.9921  0.9363 OUT4
+ss     0    2    1.333   175.1   233.5   1.2567 1.3330  0.9428 OUT2
+ss     0    3    1.000   233.8   234.1   0.9488 1.0013  0.9476 OUT3
+ss     0    4    0.800   292.6   234.6   0.7626 0.8017  0.9512 OUT2
+ss     0    5    0.667   351.4   234.9   0.6377 0.6684  0.9541 OUT2
+ss     0    6    0.571   410.3   235.2   0.5481 0.5732  0.9562 OUT2
+ss     0    7    0.500   469.2   235.4   0.4805 0.5017  0.9578 OUT2
+ss     8    0    4.000   528.1   2066.7  3.6124 3.9134  0.9231 OUT2
+ss     8    1    2.000   1058.9  2108.4  1.8733 1.9911  0.9408 OUT1
+ss     8    2    1.333   1590.1  2118.4  1.2684 1.3322  0.9521 OUT1
+ss     8    3    1.000   2121.1  2123.1  0.9611 1.0009  0.9602 OUT1
+ss     8    4    0.800   2651.9  2126.1  0.7748 0.8017  0.9664 OUT2
+ss     8    5    0.667   3182.2  2128.3  0.6497 0.6688  0.9714 OUT2
+ss     8    6    0.571   3712.0  2129.9  0.5598 0.5738  0.9755 OUT2
+ss     8    7    0.500   4241.1  2131.2  0.4920 0.5025  0.9790 OUT2
+ss     15   0    4.000   940.9   3641.5  3.5736 3.8702  0.9234 OUT1
+ss     15   1    2.000   1885.1  3742.2  1.8712 1.9851  0.9426 OUT1
+ss     15   2    1.333   2828.7  3765.0  1.2704 1.3310  0.9545 OUT1
+ss     15   3    1.000   3770.8  3775.2  0.9641 1.0012  0.9630 OUT2
+ss     15   4    0.800   4710.9  3781.2  0.7782 0.8027  0.9695 OUT4
+ss     15   5    0.667   5648.4  3785.4  0.6534 0.6702  0.9749 OUT1
+ss     15   6    0.571   6582.8  3788.4  0.5637 0.5755  0.9795 OUT1
+ss     15   7    0.500   7513.5  3790.9  0.4962 0.5045  0.9835 OUT2
+ff     0    0    4.000   49.1    196.0   3.6859 3.9895  0.9239 OUT3
+ff     0    1    2.000   98.5    196.8   1.8712 1.9987  0.9362 OUT4
+ff     0    2    1.333   147.9   197.2   1.2596 1.3334  0.9447 OUT4
+ff     0    3    1.000   197.5   197.5   0.9515 1.0003  0.9512 OUT4
+ff     0    4    0.800   247.1   197.8   0.7655 0.8004  0.9564 OUT4
+ff     0    5    0.667   296.8   198.0   0.6409 0.6671  0.9607 OUT4
+ff     0    6    0.571   346.5   198.1   0.5514 0.5718  0.9643 OUT4
+ff     0    7    0.500   396.2   198.3   0.4840 0.5004  0.9673 OUT3
+ff     8    0    4.000   446.0   1786.7  3.6319 4.0059  0.9067 OUT4
+ff     8    1    2.000   894.9   1791.1  1.8675 2.0014  0.9331 OUT4
+ff     8    2    1.333   1344.7  1793.6  1.2684 1.3338  0.9510 OUT4
+ff     8    3    1.000   1794.8  1795.2  0.9648 1.0002  0.9646 OUT4
+ff     8    4    0.800   2245.2  1796.5  0.7807 0.8001  0.9756 OUT1
+ff     8    5    0.667   2695.8  1797.5  0.6567 0.6668  0.9849 OUT4
+ff     8    6    0.571   3146.4  1798.4  0.5675 0.5716  0.9928 OUT4
+ff     8    7    0.500   3597.1  1799.2  0.5000 0.5002  0.9997 OUT4
+ff     15   0    4.000   795.1   3183.3  3.6124 4.0037  0.9023 OUT4
+ff     15   1    2.000   1594.7  3190.6  1.8668 2.0007  0.9330 OUT4
+ff     15   2    1.333   2395.4  3194.5  1.2714 1.3336  0.9534 OUT1
+ff     15   3    1.000   3196.5  3197.2  0.9689 1.0002  0.9687 OUT4
+ff     15   4    0.800   3997.8  3199.2  0.7850 0.8002  0.9809 OUT4
+ff     15   5    0.667   4799.1  3200.9  0.6611 0.6670  0.9913 OUT4
+ff     15   6    0.571   5600.5  3202.2  0.5719 0.5718  1.0002 OUT4
+ff     15   7    0.500   6401.7  3203.4  0.5044 0.5004  1.0080 OUT2
 ====== ==== ==== ======= ======= ======= ====== ======= ====== ======
 
 At tt, f0 code 8, K by AC over IA2/IA1 (``k_ac_over_nominal`` in the CSV)

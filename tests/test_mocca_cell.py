@@ -78,7 +78,7 @@ def finger_sum(key, drain, q=3):
 
 @pytest.mark.parametrize("key, drain, q, expected", [
     ("ta2", "T1", 3, 1.0), ("ta2", "T4", 3, 1.0), ("ta1", "S", 3, 1.0), ("ta1", "S", 7, 2.0),
-    ("ta1", "S", 0, 0.25), ("sources", "xsources.X1", 3, 1.0), ("load1", "OUT1", 3, 0.5),
+    ("ta1", "S", 0, 0.25), ("sources", "INP", 3, 1.0), ("sources", "INN", 7, 2.0), ("load1", "OUT1", 3, 0.5),
 ])
 def test_tail_and_source_currents(key, drain, q, expected):
     found = finger_sum(key, drain, q)

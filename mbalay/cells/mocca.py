@@ -68,7 +68,7 @@ class Target:
     tail_gm_id: float = 14.0
     tail_area: float = 12.0
     # output mirrors on VDDA: gm/ID and the sigma of one copy against its diode
-    load_gm_id: float = 6.0
+    load_gm_id: float = 8.0
     load_sigma: float = 0.02
     load_fingers: int = 2
     # J sources
@@ -80,7 +80,7 @@ class Target:
     cascode_length: float = 0.5
     # room above the saturation voltage that the cascode biases leave
     room: float = 0.06
-    room_p: float = 0.2
+    room_p: float = 0.1
 
 
 @dataclass
@@ -154,7 +154,7 @@ class Mocca:
         sizes["cascode_n"] = sizing.for_gm_id("nfet_01v8_lvt", CODES[8] / 4, t.cascode_n_gm_id, t.cascode_length)
         sizes["cascode_p"] = sizing.for_gm_id("pfet_01v8_lvt", CODES[8] / 4, t.cascode_p_gm_id, t.cascode_length)
 
-        # VCP: a PMOS diode at a quarter of IA2 whose gate voltage leaves the load copies their
+        # VCP: PMOS diodes at a quarter of IA2 whose gate voltage leaves the load copies their
         # saturation voltage and some room under the cascode
         floor = 4 * sizing.thermal_voltage(HOT) + 0.05
         # saturation voltage of a load finger at code 15, taken at its worst CI corner
@@ -163,8 +163,10 @@ class Mocca:
                          for corner, temp in CORNER_TEMPS.items())
         cascode_p = sizing.operating("pfet_01v8_lvt", *sizes["cascode_p"], CODES[8] / 4)
         vcp = cascode_p.vgs + max(floor, load_vdsat + 0.05) + t.room_p
+        # VCP comes from two diodes in series, each taking half of the gate voltage, so that the upper
+        # one stays out of strong inversion and can feed VCN through a copy
         sizes["diode_vcp"] = sizing.widened("pfet_01v8_lvt",
-                                            *sizing.matched_vgs("pfet_01v8_lvt", CODES[8] / 4, vcp, 0.5))
+                                            *sizing.matched_vgs("pfet_01v8_lvt", CODES[8] / 8, vcp / 2, 0.5))
 
         # VCN: at a quarter of IA2, a replica of a common-mode sink gives about the common source of the
         # pairs, and a diode on top adds the cascode's gate voltage, the saturation floor and some room
@@ -190,9 +192,9 @@ class Mocca:
             "sinks": Pair(f"{name}_sinks", "nfet_01v8_lvt", *s["sink"], units=(1, 1)),
             "ta1": Mirror(f"{name}_ta1", "nfet_01v8", *s["tail"], ratios=(4, 4, 1)),
             "ta2": Mirror(f"{name}_ta2", "nfet_01v8", *s["tail"], ratios=(4,) * (OUTPUTS + 1) + (1,)),
-            "sources": CascodeMirror(f"{name}_sources", "pfet_01v8_lvt", *s["source"], ratios=(1, 4, 4),
-                                     cascode_w=s["cascode_p"][0], cascode_l=s["cascode_p"][1]),
+            "sources": Mirror(f"{name}_sources", "pfet_01v8_lvt", *s["source"], ratios=(1, 4, 4)),
             "pcp": Mirror(f"{name}_pcp", "pfet_01v8_lvt", *s["diode_vcp"], ratios=(1, 1)),
+            "pcl": Diodes(f"{name}_pcl", "pfet_01v8_lvt", {"VCP": (*s["diode_vcp"], 2)}),
             "ncn": Diodes(f"{name}_ncn", "nfet_01v8_lvt",
                           {"VCN": (*s["diode_vcn"], 1, "VCNL"), "VCNL": (*s["diode_vcn_low"], 1)}),
         }
@@ -217,8 +219,9 @@ class Mocca:
             "sinks": ["INP", "S", "VSSA", "INN", "S", "VSSA", "VSSA"],
             "ta1": ["IA1", "S", "JD", "VSSA", "VSSA"],
             "ta2": ["IA2"] + [f"T{k}" for k in range(1, OUTPUTS + 1)] + ["VCP", "VSSA", "VSSA"],
-            "sources": ["JD", "INP", "INN", "VCP", "VDDA", "VDDA"],
-            "pcp": ["VCP", "VCN", "VDDA", "VDDA"],
+            "sources": ["JD", "INP", "INN", "VDDA", "VDDA"],
+            "pcp": ["VCPM", "VCN", "VDDA", "VDDA"],
+            "pcl": ["VCP", "VCPM", "VDDA"],
             "ncn": ["VCN", "VCNL", "VSSA", "VSSA"],
         }
         for k in range(1, OUTPUTS + 1):
@@ -260,7 +263,7 @@ class Mocca:
         """Current of one finger of a part at Q code q, in units of IA2."""
         first = ia1(1.0, q)
         per_finger = {"diodes": first / 4, "sinks": first / 4, "ta1": first / 4, "sources": first / 4,
-                      "ta2": 0.25, "pcp": 0.125, "ncn": 0.25}
+                      "ta2": 0.25, "pcp": 0.125, "pcl": 0.125, "ncn": 0.25}
         if key.startswith("load"):
             return 0.5 / self.target.load_fingers
         return per_finger.get(key, 0.25)
