@@ -1,13 +1,12 @@
 # Folded CCCII(+-) with a translinear X stage
-import re
 from dataclasses import dataclass, field
 
 from .. import kit
 from ..primitives import CascodeMirror, Mirror, Pockets
 from ..primitives.diodes import Diodes
 from ..magic import Script
-from ..spice import Instance, Subcircuit
 from . import headroom, sizing
+from .parts import PartsCell
 from .floor import Floor
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
@@ -15,7 +14,6 @@ CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
 HOT = 85
 CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 
-CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
 
 
 @dataclass
@@ -47,7 +45,7 @@ class Target:
 
 
 @dataclass
-class Cccii:
+class Cccii(PartsCell):
     """CCCII(+-) whose Z outputs copy the X current, zp in phase and zn inverted."""
 
     name: str
@@ -232,36 +230,10 @@ class Cccii:
             nets["d4"] = ["IN4"] + [f"ZN{k}" for k in range(1, zn + 1)] + ["IN4", "VSSA", "VSSA"]
         return nets
 
-    def children(self):
-        return list(self.parts().values())
-
-    def netlist(self):
-        parts = self.parts()
-        nets = self.connections()
-        for key, part in parts.items():
-            if len(part.ports) != len(nets[key]):
-                raise kit.ParameterError(f"{part.name}: {len(part.ports)} ports, {len(nets[key])} nets given")
-        top = Subcircuit(self.name, self.ports, [Instance(key, nets[key], part.name) for key, part in parts.items()],
-                         f"{self.name}: CCCII(+-) with {self.zp} Z+ and {self.zn} Z- outputs")
-        return "".join(part.netlist() + "\n" for part in parts.values()) + top.text()
+    def title(self):
+        return f"{self.name}: CCCII(+-) with {self.zp} Z+ and {self.zn} Z- outputs"
 
     # headroom
-    def transistors(self):
-        """Every transistor as (part, device, drain net, source net, flavour, w, l), nets as the cell sees them."""
-        found = []
-        nets = self.connections()
-        for key, part in self.parts().items():
-            mapping = dict(zip(part.ports, nets[key]))
-            for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
-                if drain == gate == source == bulk:
-                    continue
-
-                def outer(net):
-                    return mapping.get(net, f"x{key}.{net}")
-                found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
-                              float(w), float(l), outer(gate)))
-        return found
-
     def finger_current(self, key, drain):
         """Typical current of one finger of a part, in units of IB."""
         fold = self.target.fold

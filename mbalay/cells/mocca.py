@@ -1,13 +1,12 @@
 # MO-CCCA: translinear gain cell in weak inversion with a differential input and four outputs
-import re
 from dataclasses import dataclass, field
 
 from .. import gmid, kit
 from ..primitives import CascodeMirror, Mirror, Pockets
 from ..primitives.diodes import Diodes
 from ..primitives.pair import Pair
-from ..spice import Instance, Subcircuit
 from . import headroom, sizing
+from .parts import PartsCell
 
 # IA2 at f0 codes 0, 8 and 15 at 27 C; IA1 = (q + 1) IA2 / 4 at Q code q
 CODES = {0: 0.2225e-6, 8: 2.0e-6, 15: 3.56e-6}
@@ -16,7 +15,6 @@ HOT = 85
 CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 OUTPUTS = 4
 
-CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
 
 
 def ia1(ia2, q):
@@ -84,7 +82,7 @@ class Target:
 
 
 @dataclass
-class Mocca:
+class Mocca(PartsCell):
     """MO-CCCA: K = n IA2 / (2 IA1) = IA2 / IA1 from INP - INN to each of four outputs."""
 
     name: str
@@ -230,34 +228,9 @@ class Mocca:
             nets[f"load{k}"] = [f"PD{k}", f"OUT{k}", "VCP", "VDDA", "VDDA"]
         return nets
 
-    def children(self):
-        return list(self.parts().values())
+    def title(self):
+        return f"{self.name}: MO-CCCA, K = IA2 / IA1 from INP - INN to OUT1 to OUT{OUTPUTS}"
 
-    def netlist(self):
-        parts = self.parts()
-        nets = self.connections()
-        for key, part in parts.items():
-            if len(part.ports) != len(nets[key]):
-                raise kit.ParameterError(f"{part.name}: {len(part.ports)} ports, {len(nets[key])} nets given")
-        top = Subcircuit(self.name, self.ports, [Instance(key, nets[key], part.name) for key, part in parts.items()],
-                         f"{self.name}: MO-CCCA, K = IA2 / IA1 from INP - INN to OUT1 to OUT{OUTPUTS}")
-        return "".join(part.netlist() + "\n" for part in parts.values()) + top.text()
-
-    def transistors(self):
-        """Every transistor but the dummies as (part, device, drain, source, flavour, w, l, gate), nets as the cell sees them."""
-        found = []
-        nets = self.connections()
-        for key, part in self.parts().items():
-            mapping = dict(zip(part.ports, nets[key]))
-            for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
-                if drain == gate == source == bulk:
-                    continue
-
-                def outer(net):
-                    return mapping.get(net, f"x{key}.{net}")
-                found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
-                              float(w), float(l), outer(gate)))
-        return found
 
     def finger_current(self, key, q=3):
         """Current of one finger of a part at Q code q, in units of IA2."""
