@@ -10,11 +10,9 @@ from .parts import PartsCell
 
 # IA2 at f0 codes 0, 8 and 15 at 27 C; IA1 = (q + 1) IA2 / 4 at Q code q
 CODES = {0: 0.2225e-6, 8: 2.0e-6, 15: 3.56e-6}
-Q_CODES = range(8)
 HOT = 85
 CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 OUTPUTS = 4
-
 
 
 def ia1(ia2, q):
@@ -107,10 +105,10 @@ class Mocca(PartsCell):
 
     @property
     def n(self):
-        """Output gain over one side of an output pair: the side copied by the load mirror and the side taken directly."""
-        return 1 + self.load_ratio
-
-    load_ratio = 1
+        """Output gain over one side of an output pair: the side taken directly plus the side copied by the
+        load mirror at its drawn ratio."""
+        reference, copy = self.parts()["load1"].ratios
+        return 1 + copy / reference
 
     # sizing
     def sizes(self):
@@ -120,14 +118,15 @@ class Mocca(PartsCell):
         sizes = {}
         half = CODES[15] / 2
 
-        # translinear pairs: the diode pair and each output pair at the same inversion coefficient at code 15
-        # and the Q = 1 setting, where each device carries IA2 / 2, as one finger in each of two pockets
+        # translinear pairs: each output pair at the target inversion coefficient at code 15 and the Q = 1
+        # setting, where each device carries IA2 / 2, as one finger in each of two pockets; the diodes are
+        # diode_scale of that width
         gm_id = gm_id_at(t.pair_flavour, t.pair_length, t.coefficient)
         w = gmid.lookup(t.pair_flavour, t.pair_length, half, gm_id).w
         sizes["pair"] = (sizing.on_grid(w / 2), t.pair_length)
         sizes["diode"] = (sizing.on_grid(t.diode_scale * w / 2), t.pair_length)
 
-        # common-mode sinks, each carrying IA1 / 2, at a chosen gate voltage at code 8
+        # common-mode sinks, each carrying IA1 / 2 at the Q = 1 setting, at a chosen gate voltage at code 8
         current = t.sink_share * CODES[8]
         low, high = gmid.gm_id_range("nfet_01v8_lvt", t.sink_length)
         found = sizing.bisect(lambda g: gmid.lookup("nfet_01v8_lvt", t.sink_length, current, g).vgs - t.sink_vgs,
