@@ -39,13 +39,10 @@ def build(cell, root="build"):
     root = Path(root)
     cell.check()
     netlist = cell.netlist()
-    (root / "spice").mkdir(parents=True, exist_ok=True)
     if not getattr(cell, "drawn", True):
         # a cell whose layout is not drawn yet publishes its netlist and headroom include only
         remove(cell, root)
-        (root / "spice" / f"{cell.name}.spice").write_text(netlist)
-        if hasattr(cell, "headroom_include"):
-            (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
+        publish_netlist(cell, root, netlist)
         return cell.name
     work = root / "run" / cell.name
     shutil.rmtree(work, ignore_errors=True)
@@ -62,13 +59,18 @@ def build(cell, root="build"):
     for path in work.glob("*.mag"):
         shutil.copy(path, root / "mag" / cell.name / path.name)
     shutil.copy(work / f"{cell.name}.gds", root / "gds" / f"{cell.name}.gds")
-    (root / "spice" / f"{cell.name}.spice").write_text(netlist)
-    if hasattr(cell, "headroom_include"):
-        (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
+    publish_netlist(cell, root, netlist)
     if rings:
         sidecar = {"cell": cell.name, "rings": rings}
         (root / "spice" / f"{cell.name}.rings.json").write_text(json.dumps(sidecar, indent=1) + "\n")
     return cell.name
+
+
+def publish_netlist(cell, root, netlist):
+    (root / "spice").mkdir(parents=True, exist_ok=True)
+    (root / "spice" / f"{cell.name}.spice").write_text(netlist)
+    if hasattr(cell, "headroom_include"):
+        (root / "spice" / f"{cell.name}.headroom.inc").write_text(cell.headroom_include())
 
 
 def remove(cell, root="build"):

@@ -12,7 +12,6 @@ from .floor import Floor
 # codes 0, 8 and 15 of the f0 DAC at 27 C
 CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
 HOT = 85
-CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 
 
 
@@ -234,6 +233,11 @@ class Cccii(PartsCell):
         return f"{self.name}: CCCII(+-) with {self.zp} Z+ and {self.zn} Z- outputs"
 
     # headroom
+    codes = CODES
+
+    def finger_share(self, key, drain, worst=False):
+        return self.finger_current(key, drain)
+
     def finger_current(self, key, drain):
         """Typical current of one finger of a part, in units of IB."""
         fold = self.target.fold
@@ -251,20 +255,6 @@ class Cccii(PartsCell):
         unit = fold - 1 if key in ("d1", "d2", "d3", "d4") else 0.5
         doubled = sum(ratio % 2 for ratio in part.ratios) > 1
         return unit / 2 if doubled else unit
-
-    def headroom_terms(self):
-        """Every transistor but the bias diodes, with its Vdsat at each CI corner and code from the tables."""
-        terms = []
-        for key, name, drain, source, flavour, w, l, gate in self.transistors():
-            if key in ("diodes", "stack", "pcp", "plow") or gate == drain:
-                continue
-            vdsat = {}
-            for corner, temp in CORNER_TEMPS.items():
-                for code, ib27 in CODES.items():
-                    current = self.finger_current(key, drain) * sizing.ptat_current(ib27, temp)
-                    vdsat[(corner, code)] = sizing.operating(flavour, w, l, current, corner=corner, temp=temp).vdsat
-            terms.append((f"{key}.{name}", drain, source, kit.polarity(flavour), vdsat))
-        return terms
 
     def headroom_include(self, instance="xdut"):
         """A B-source whose voltage is the least Vds margin, for an instance whose ports sit on nets of their own names.
@@ -307,15 +297,3 @@ class Cccii(PartsCell):
 
     def rings(self):
         return getattr(self, "_rings", [])
-
-    def sizing_table(self):
-        """One row a device at tt, 27 C and code 8: part, drain, flavour, W, L, fingers, current and gm/ID."""
-        groups = {}
-        for key, name, drain, source, flavour, w, l, gate in self.transistors():
-            groups.setdefault((key, drain, source, gate, flavour, w, l), []).append(name)
-        rows = []
-        for (key, drain, source, gate, flavour, w, l), names in groups.items():
-            current = self.finger_current(key, drain) * CODES[8]
-            point = sizing.operating(flavour, w, l, current)
-            rows.append((key, drain, flavour, w, l, len(names), current * len(names), point.gm_id))
-        return rows

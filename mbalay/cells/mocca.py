@@ -11,7 +11,6 @@ from .parts import PartsCell
 # IA2 at f0 codes 0, 8 and 15 at 27 C; IA1 = (q + 1) IA2 / 4 at Q code q
 CODES = {0: 0.2225e-6, 8: 2.0e-6, 15: 3.56e-6}
 HOT = 85
-CORNER_TEMPS = {"tt": 27, "ss": 85, "ff": -40}
 OUTPUTS = 4
 
 
@@ -34,16 +33,6 @@ def plateau(flavour, length):
 def gm_id_at(flavour, length, coefficient):
     """gm/ID at an inversion coefficient, from the EKV interpolation and the tables' plateau."""
     return plateau(flavour, length) * 2 / (1 + (1 + 4 * coefficient) ** 0.5)
-
-
-def saturation(flavour, w, l, current, corner, temp):
-    """Vdsat of a sized device from the tables; a device below the tables' lowest current density is
-    in weak inversion, where Vdsat no longer depends on current, so it takes the deepest tabulated point."""
-    try:
-        return sizing.operating(flavour, w, l, current, corner=corner, temp=temp).vdsat
-    except kit.ParameterError:
-        deepest = gmid.gm_id_range(flavour, l, corner=corner, temp=temp)[1]
-        return gmid.lookup(flavour, l, current, deepest, corner=corner, temp=temp).vdsat
 
 
 @dataclass
@@ -156,8 +145,9 @@ class Mocca(PartsCell):
         floor = 4 * sizing.thermal_voltage(HOT) + 0.05
         # saturation voltage of a load finger at code 15, taken at its worst CI corner
         finger = CODES[15] / 2 / t.load_fingers
-        load_vdsat = max(saturation("pfet_01v8_lvt", *sizes["load"], sizing.ptat_current(finger, temp), corner, temp)
-                         for corner, temp in CORNER_TEMPS.items())
+        load_vdsat = max(sizing.saturation("pfet_01v8_lvt", *sizes["load"], sizing.ptat_current(finger, temp),
+                                           corner, temp)
+                         for corner, temp in headroom.CORNER_TEMPS.items())
         cascode_p = sizing.operating("pfet_01v8_lvt", *sizes["cascode_p"], CODES[8] / 4)
         vcp = cascode_p.vgs + max(floor, load_vdsat + 0.05) + t.room_p
         # VCP comes from two diodes in series, each taking half of the gate voltage, so that the upper
@@ -231,6 +221,13 @@ class Mocca(PartsCell):
         return f"{self.name}: MO-CCCA, K = IA2 / IA1 from INP - INN to OUT1 to OUT{OUTPUTS}"
 
 
+    codes = CODES
+
+    def finger_share(self, key, drain, worst=False):
+        """Parts fed from IA1 take Q code 7 at their worst, where IA1 is largest, so the headroom floor is
+        never lower than at the Q code that the bench runs; otherwise the Q = 1 setting."""
+        return self.finger_current(key, 7 if worst else 3)
+
     def finger_current(self, key, q=3):
         """Current of one finger of a part at Q code q, in units of IA2."""
         first = ia1(1.0, q)
@@ -240,43 +237,10 @@ class Mocca(PartsCell):
             return 0.5 / self.target.load_fingers
         return per_finger.get(key, 0.25)
 
-    def headroom_terms(self):
-        """Every transistor but the diodes, with its Vdsat at each CI corner and code from the tables.
-
-        Parts fed from IA1 take their Vdsat at Q code 7, where IA1 is largest, so the floor is never
-        lower than at the Q code that the bench runs."""
-        terms = []
-        for key, name, drain, source, flavour, w, l, gate in self.transistors():
-            if gate == drain:
-                continue
-            vdsat = {}
-            for corner, temp in CORNER_TEMPS.items():
-                for code, ia2 in CODES.items():
-                    current = self.finger_current(key, 7) * sizing.ptat_current(ia2, temp)
-                    vdsat[(corner, code)] = saturation(flavour, w, l, current, corner, temp)
-            terms.append((f"{key}.{name}", drain, source, kit.polarity(flavour), vdsat))
-        return terms
-
     def headroom_include(self, instance="xdut"):
         """A B-source whose voltage is the least Vds margin of the cell, for an instance named instance."""
         return headroom.include(f"{self.name}: least Vds margin over the pairs, cascodes, mirrors and sinks",
                                 "mbalay.cells.mocca", self.ports, self.headroom_terms(), instance)
-
-    def sizing_table(self):
-        """One row a device group at tt, 27 C, code 8 and the Q = 1 setting: part, drain, flavour, W, L,
-        fingers, current and gm/ID."""
-        groups = {}
-        for key, name, drain, source, flavour, w, l, gate in self.transistors():
-            groups.setdefault((key, drain, source, gate, flavour, w, l), []).append(name)
-        rows = []
-        for (key, drain, source, gate, flavour, w, l), names in groups.items():
-            current = self.finger_current(key) * CODES[8]
-            try:
-                gm_id = sizing.operating(flavour, w, l, current).gm_id
-            except kit.ParameterError:
-                gm_id = float("nan")
-            rows.append((key, drain, flavour, w, l, len(names), current * len(names), gm_id))
-        return rows
 
     def devices(self):
         return []

@@ -3,12 +3,18 @@ import re
 
 from .. import kit
 from ..spice import Instance, Subcircuit
+from . import headroom, sizing
 
 CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
 
 
 class PartsCell:
-    """A cell whose netlist places its parts() on the nets that connections() gives each port."""
+    """A cell whose netlist places its parts() on the nets that connections() gives each port.
+
+    codes maps the tabulated f0 codes to the cell's bias current at 27 C, and finger_share(key, drain,
+    worst) gives the current of one finger in units of it, at its largest when worst is set."""
+
+    codes = {}
 
     def title(self):
         return self.name
@@ -42,3 +48,32 @@ class PartsCell:
                 found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
                               float(w), float(l), outer(gate)))
         return found
+
+    def headroom_terms(self):
+        """Every transistor but the diodes, with its Vdsat at each CI corner and code from the tables."""
+        terms = []
+        for key, name, drain, source, flavour, w, l, gate in self.transistors():
+            if gate == drain:
+                continue
+            vdsat = {}
+            for corner, temp in headroom.CORNER_TEMPS.items():
+                for code, bias in self.codes.items():
+                    current = self.finger_share(key, drain, worst=True) * sizing.ptat_current(bias, temp)
+                    vdsat[(corner, code)] = sizing.saturation(flavour, w, l, current, corner, temp)
+            terms.append((f"{key}.{name}", drain, source, kit.polarity(flavour), vdsat))
+        return terms
+
+    def sizing_table(self):
+        """One row a device group at tt, 27 C and code 8: part, drain, flavour, W, L, fingers, current and gm/ID."""
+        groups = {}
+        for key, name, drain, source, flavour, w, l, gate in self.transistors():
+            groups.setdefault((key, drain, source, gate, flavour, w, l), []).append(name)
+        rows = []
+        for (key, drain, source, gate, flavour, w, l), names in groups.items():
+            current = self.finger_share(key, drain) * self.codes[8]
+            try:
+                gm_id = sizing.operating(flavour, w, l, current).gm_id
+            except kit.ParameterError:
+                gm_id = float("nan")
+            rows.append((key, drain, flavour, w, l, len(names), current * len(names), gm_id))
+        return rows

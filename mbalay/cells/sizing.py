@@ -164,3 +164,13 @@ def split(flavour, w, l, count):
     if finger >= least:
         return on_grid(finger), l
     return least, on_grid(l * count * least / w)
+
+
+def saturation(flavour, w, l, current, corner="tt", temp=27):
+    """Vdsat of a sized device from the tables; a device below the tables' lowest current density is
+    in weak inversion, where Vdsat no longer depends on current, so it takes the deepest tabulated point."""
+    try:
+        return operating(flavour, w, l, current, corner=corner, temp=temp).vdsat
+    except kit.ParameterError:
+        deepest = gmid.gm_id_range(flavour, l, corner=corner, temp=temp)[1]
+        return gmid.lookup(flavour, l, current, deepest, corner=corner, temp=temp).vdsat

@@ -12,7 +12,7 @@ from .. import kit
 from ..cells import CELLS
 from ..cells.mocca import Mocca
 from ..cells.sizing import ptat_current
-from .rx import (JOBS_MOST, ROOT, Corner, StudyError, base, flatten, model_lines, read_corners, read_values,
+from .rx import (ROOT, Corner, StudyError, base, flatten, model_lines, parse_options, read_corners, read_values,
                  run_deck, stage, worst)
 
 COMMAND = "python3 -m mbalay.study.k"
@@ -23,8 +23,6 @@ RUN_FOLDER = ROOT / "build" / "study" / "k"
 HINT = f"build it with python3 -m mbalay {CELL}, or give the netlist as an argument"
 
 # study points, as benches/mocca_k.sp sets them
-CORNERS = ("tt", "ss", "ff")
-CODES = (0, 8, 15)
 Q_CODES = tuple(range(8))
 OUTPUTS = (1, 2, 3, 4)
 UNIT = 2e-6 / 9
@@ -390,13 +388,7 @@ def main(argv=None):
                                      f"point ('{PAPER}').")
     parser.add_argument("netlist", nargs="?", type=Path, default=NETLIST,
                         help=f"the cell's netlist, named after the cell (default: the schematic, {NETLIST})")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
-    parser.add_argument("--codes", nargs="+", type=int, default=list(CODES), choices=range(16), metavar="CODE")
-    parser.add_argument("--jobs", type=int, default=JOBS_MOST, help=f"ngspice runs at once, 1 to {JOBS_MOST}")
-    parser.add_argument("--out", type=Path, default=RUN_FOLDER, help="run folder")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= JOBS_MOST:
-        parser.error(f"--jobs must be 1 to {JOBS_MOST}")
+    options = parse_options(parser, argv, RUN_FOLDER)
 
     # plan the runs
     started = time.monotonic()

@@ -557,19 +557,25 @@ def stage(netlists, folder, hint="run signoff run signoff/cccii.toml past its pe
     return staged
 
 
+def parse_options(parser, argv, folder):
+    """Add the corner, code, job and run folder options of a study, and read the command line."""
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--codes", nargs="+", type=int, default=list(CODES), choices=range(16), metavar="CODE")
+    parser.add_argument("--jobs", type=int, default=JOBS_MOST, help=f"ngspice runs at once, 1 to {JOBS_MOST}")
+    parser.add_argument("--out", type=Path, default=folder, help="run folder")
+    options = parser.parse_args(argv)
+    if not 1 <= options.jobs <= JOBS_MOST:
+        parser.error(f"--jobs must be 1 to {JOBS_MOST}")
+    return options
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Measure Rx at X by AC and compare it with "
                                      "1/(gm,n + gm,p) of the output pair and with the expression of "
                                      f"'{PAPER}', from the operating point.")
     parser.add_argument("netlists", nargs="*", type=Path, default=SIGNOFF_NETLISTS,
                         help="cell netlists, each named after its cell (default: the extracted ones of signoff)")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
-    parser.add_argument("--codes", nargs="+", type=int, default=list(CODES), choices=range(16), metavar="CODE")
-    parser.add_argument("--jobs", type=int, default=JOBS_MOST, help=f"ngspice runs at once, 1 to {JOBS_MOST}")
-    parser.add_argument("--out", type=Path, default=RUN_FOLDER, help="run folder")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= JOBS_MOST:
-        parser.error(f"--jobs must be 1 to {JOBS_MOST}")
+    options = parse_options(parser, argv, RUN_FOLDER)
 
     # plan the runs
     started = time.monotonic()
