@@ -1,6 +1,7 @@
 # mbalay build and test
 PYTHON ?= python3
 JOBS ?= 2
+ROWS ?=
 
 # The package lives in a virtual environment inside the checkout, so that two
 # checkouts never share one editable install. The environment also sees the
@@ -19,7 +20,7 @@ define timed
 start=$$(date +%s); $(1) || status=1; echo "== time $(2): $$(( $$(date +%s) - start )) s"
 endef
 
-.PHONY: all install layouts rings centroids test pytest signoff clean
+.PHONY: all install layouts rings centroids test pytest signoff mc clean
 
 all: install layouts
 
@@ -70,6 +71,11 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== time total: $$(( $$(date +%s) - begin )) s"; \
 	exit $$status
+
+# Every sampled row again at 300 samples, into doc/mc.rst. It reads the 30-sample
+# figures from the last signoff run, so run make test first. Not part of CI.
+mc: install
+	$(VENV_PYTHON) -m mbalay.mc --jobs $(JOBS) $(if $(ROWS),--rows "$(ROWS)") $(CONFIGS)
 
 clean:
 	rm -rf build
