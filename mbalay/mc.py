@@ -222,13 +222,15 @@ def expected_runs(row):
     return count
 
 
-def run_row(row, jobs, out=sys.stdout):
-    """Run one row's bench at 300 samples and read its figures."""
-    folder = RUNS / row.design / row.name
+def run_bench(rows, jobs, out=sys.stdout):
+    """Run the bench of some rows, which share a configuration and conditions, at 300 samples."""
+    row = rows[0]
+    label = f"{row.design}:{row.bench}" + "".join(f" {name}={value}" for name, value in row.at.items())
+    folder = RUNS / row.design / "_".join([row.bench] + [f"{name}_{value}" for name, value in row.at.items()])
     command = ["signoff", "sim", row.config, row.bench, "--corner", CORNER, "--samples", str(SAMPLES),
                "-j", str(jobs), "--out", str(folder)] + at_points(row.at)
     total = expected_runs(row)
-    print(f"== {row.key}: {' '.join(command)}", file=out, flush=True)
+    print(f"== {label} for {', '.join(each.name for each in rows)}: {' '.join(command)}", file=out, flush=True)
 
     # report progress from the finished run logs while signoff sim works
     done = threading.Event()
@@ -240,7 +242,7 @@ def run_row(row, jobs, out=sys.stdout):
             count = sum(1 for log in bench_folder.glob(f"{CORNER}*_sample_*/run.log")
                         if "Simulation executed" in log.read_text(errors="replace"))
             if count != shown:
-                print(f"   {row.key}: {count} of {total} samples", file=out, flush=True)
+                print(f"   {label}: {count} of {total} samples", file=out, flush=True)
                 shown = count
     watcher = threading.Thread(target=progress, daemon=True)
     watcher.start()
@@ -249,18 +251,29 @@ def run_row(row, jobs, out=sys.stdout):
     finally:
         done.set()
         watcher.join()
-    (RUNS / row.design).mkdir(parents=True, exist_ok=True)
-    (RUNS / row.design / f"{row.name}.out").write_text(result.stdout + result.stderr)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise McError(f"signoff sim exited with {result.returncode} on row {row.key}:\n{result.stderr[-2000:]}")
+        raise McError(f"signoff sim exited with {result.returncode} on {label}:\n{result.stderr[-2000:]}")
 
-    values = sample_values(row, bench_folder)
-    if len(values) != total:
-        raise McError(f"row {row.key}: {len(values)} sample runs, {total} expected")
-    name, worst = worst_sample(row, values)
-    report = ROOT / "build" / "signoff" / row.design / "report.json"
-    return Result(row, ci_figure(row, report), sim_figure(row, folder / "spec" / "values.csv"),
-                  worst, name, len(values), sim_status(row, result.stdout))
+    results = []
+    for each in rows:
+        values = sample_values(each, bench_folder)
+        if len(values) != total:
+            raise McError(f"row {each.key}: {len(values)} sample runs, {total} expected")
+        name, worst = worst_sample(each, values)
+        report = ROOT / "build" / "signoff" / each.design / "report.json"
+        results.append(Result(each, ci_figure(each, report), sim_figure(each, folder / "spec" / "values.csv"),
+                              worst, name, len(values), sim_status(each, result.stdout)))
+    return results
+
+
+def groups(rows):
+    """Rows that one signoff sim serves: same configuration, bench and conditions, in first-seen order."""
+    grouped = {}
+    for row in rows:
+        grouped.setdefault((row.config, row.bench, repr(sorted(row.at.items()))), []).append(row)
+    return list(grouped.values())
 
 
 # the page
@@ -347,14 +360,17 @@ def main(argv=None, out=None):
         skipped = [row for row in rows if row not in chosen]
         revision = commit()
 
-        print(f"mc: {len(chosen)} of {len(rows)} sampled rows, {SAMPLES} samples each, {args.jobs} jobs", file=out)
+        benches = groups(chosen)
+        print(f"mc: {len(chosen)} of {len(rows)} sampled rows on {len(benches)} benches, {SAMPLES} samples each, "
+              f"{args.jobs} jobs", file=out)
         results = []
-        for index, row in enumerate(chosen, 1):
+        for index, group in enumerate(benches, 1):
             start = time.monotonic()
-            result = run_row(row, args.jobs, out)
-            results.append(result)
-            print(f"   {row.key} ({index} of {len(chosen)}): {row.statistic} {result.figure:.4g} at {SAMPLES} samples, "
-                  f"{result.ci:.4g} at 30, {result.status}, {time.monotonic() - start:.0f} s", file=out, flush=True)
+            for result in run_bench(group, args.jobs, out):
+                results.append(result)
+                print(f"   {result.row.key}: {result.row.statistic} {result.figure:.4g} at {SAMPLES} samples, "
+                      f"{result.ci:.4g} at 30, {result.status}", file=out, flush=True)
+            print(f"   bench {index} of {len(benches)} done in {time.monotonic() - start:.0f} s", file=out, flush=True)
         write_page(results, skipped, revision, args.page)
     except McError as error:
         print(f"error: {error}", file=out)

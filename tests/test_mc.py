@@ -209,3 +209,9 @@ def test_page_with_an_empty_cell_fails(tmp_path):
 def test_unknown_row_fails(capsys):
     assert mc.main(["signoff/cccii.toml", "--rows", "nokit_row"]) == 1
     assert "no sampled row named nokit_row" in capsys.readouterr().out
+
+
+def test_rows_of_one_bench_and_conditions_share_a_run():
+    rows = [row(name="a", figure="mirror.x"), row(name="b", figure="dac.y"), row(name="c", figure="mirror.z"),
+            row(name="d", figure="mirror.z", at={"code": 8})]
+    assert [[each.name for each in group] for group in mc.groups(rows)] == [["a", "c"], ["b"], ["d"]]
