@@ -13,7 +13,10 @@ Every row gives the failing case, the fix (for the R rows, the change now in
 *mbalay architecture*, section named; for the S rows, the proposed one), and
 the test or run that covers it. No limit of the specification was eased to
 close any row. Rows C1 to C9 restate *Design review of the mbalay plan*,
-sections Review of the cell plan and Review of the copy mirrors. The project
+sections Review of the cell plan and Review of the copy mirrors. Rows D1 to D8,
+E1 to E4 and G1 to G5 restate sections Review of the first cells, Review of the
+changed plan and Review of the tracking zero and the ripple budgets of the same
+document. The project
 holds the primitives of ``signoff/primitives.toml``, the CCCII(±) with its
 layout (``signoff/cccii.toml``, every row on the extracted netlists) and the
 MO-CCCA on its schematic (``signoff/mocca.toml``).
@@ -201,6 +204,125 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - M
      - I0 and I1 at 3 IB, and the output offset and linear range given for each code in the datasheet (*mbalay architecture*, The CCCII(±)). The cell folds at 3 IB.
      - The full-scale study and the datasheet tables, not built yet (pending row ``biquad:*``).
+     - open
+   * - D1
+     - The fold room scales with IB.
+     - VGP came from a diode on a share of IB, so F - X was 28 mV at tt and -5 mV at ss at code 0. The X-side NMOS left saturation, the Rx law missed by 14 % (tt) and 69 % (ss), the Z- output resistance fell to 34.6 Rx at ff, 85 C, 1.62 V, and a biquad of the cells latched at ss, code 0.
+     - H
+     - VGP from a replica that holds F - X between 4 UT + 50 mV and about 0.25 V at every code, sized at ff and -40 C too.
+     - ``headroom`` and ``zout_ratio`` at the crossings, the Rx study at code 0 and a start-up run of the biquad at ss, code 0; not built yet (CCCII(±) revision B).
+     - open
+   * - D2
+     - Excess phase of the copies lifts Q.
+     - A biquad of the cells gave Q = 1.137 at the Q = 1 code with the schematic cells and 1.177 to 1.181 with the extracted CCCIIs, about 6 to 7 degrees of lag at f0. The extracted copies miss their rows (4.94 and 5.89 degrees).
+     - H
+     - The copy poles are raised until both phase rows hold after extraction, and the IA1 of the Q = 1 code takes out the rest at tt.
+     - ``zcopy_phase`` and ``zcopy_phase_inv`` (pending), and the biquad's ``q_unity`` at every corner and over 30 samples, not built yet.
+     - open
+   * - D3
+     - No copy meets its 6 nS supply row.
+     - VDDA to ZN1 is 42.2 nS on the schematic and 81.9 nS extracted (ff, code 15), and the MO-CCCA is at 30.5 nS on its schematic. The biquad of schematic cells still gave 7.6 nA of the 12.5 nA core budget, because the paths do not add in phase.
+     - M
+     - Separate cascode gate bias for the PMOS mirror diodes and the NMOS copies, cascode gates on the rail of their source, and the block row judged on the block. The copy rows stay and are attempted.
+     - ``vdda_gm`` and ``vdda_gm_hf`` of both cells (pending), and the biquad's ripple row, not built yet.
+     - open
+   * - D4
+     - Deep n-well on VDDA under the X and Y pockets.
+     - Extraction gives 27.8 fF (X) and 29.3 fF (Y) from VDDA, and the biquad's LP ripple with the extracted CCCIIs is 18.3 nA at tt, code 15, Q code 7 against 12.5 nA. Magic extracts only an area coefficient there, while the kit's junction model gives 59 to 95 fF.
+     - H
+     - Each deep n-well is tied to its own pocket's net, and a ``vdda_y`` row is run with Y held.
+     - ``vdda_y`` on the extracted cells and the biquad's ripple row; not built yet (the CCCII(±) drawn as rows).
+     - open
+   * - D5
+     - The cells are 25 times their gate area.
+     - The two CCCIIs are 30 341 and 28 995 um2 with 4 % of gate, so two cells alone take 59 000 of the block's 60 000 um2.
+     - H
+     - Cells drawn as rows grouped by well by the row placer, one pocket per source net, shared-diffusion fingers, routing over the rows and one outer ring. Area rows of 6 000 um2 (CCCII) and 6 500 um2 (MO-CCCA).
+     - The ``area`` rows of each cell and the block's area row; not built yet.
+     - open
+   * - D6
+     - K falls at low Q codes.
+     - The diodes' current density follows IA1 and the output pairs' follows IA2, so K was 0.893 at ss, code 15, Q code 0 against 0.95.
+     - H
+     - Diode and sink arrays switched with the Q code, at equal current density.
+     - ``k_law`` at every Q code (pending on the schematic) and the K study.
+     - open
+   * - D7
+     - The MO-CCCA inputs are not at VCM.
+     - The inputs sit from 0.58 V (ss, code 0) to 0.96 V (ff, code 15) with switched arrays, while the Z+ of CCCII1 that drives the inverting input was characterised only at 0.75 V.
+     - M
+     - The ``transfer`` row also runs with that Z at 0.55 V and 1.05 V.
+     - ``transfer`` of the CCCII at those voltages; not built yet (CCCII(±) revision B).
+     - open
+   * - D8
+     - Checkouts share one editable install.
+     - ``make`` installed ``mbalay`` in editable mode into the interpreter's own site-packages. After ``make`` in a second clone in another folder, ``python3 -c "import mbalay; print(mbalay.__file__)"`` run in the first working tree printed the second clone's path, so a change under test in one tree could run the other tree's code.
+     - M
+     - ``make`` creates ``.venv`` inside the checkout and installs the package and its test extras there, and every Makefile target that runs Python uses ``.venv/bin/python``. ``.venv/`` is ignored by git.
+     - ``tests/test_install.py``: the ``mbalay`` of the test run and of an interpreter started from another folder lies inside the checkout, and an interpreter without site-packages finds none. For issue 17 a second clone was installed beside this checkout, and the import in this working tree still named this tree afterwards.
+     - closed
+   * - E1
+     - The fold-room ceiling leaves the common-gate device no room at ss.
+     - With F - X held at 0.25 V or less, F is at most 1.00 V. The built fold diode needs 0.897 V at ss, 85 C, 2.41 uA (code 15) and 0.950 V at 3.12 uA (Ix = -2 IB), so the common-gate device keeps 73 mV and 20 mV against 173 mV.
+     - H
+     - Fold diodes sized for at most 0.82 V at ss, 85 C and 2.59 IB, with their gate capacitance paid in the phase rows, and the common-gate devices in the ``headroom`` row.
+     - ``headroom`` at ss and at the crossings; not built yet (CCCII(±) revision B).
+     - open
+   * - E2
+     - K from units of IA2 / 4 cannot realise the Q-code mapping.
+     - With Q = 1.18 at K = 1 the Q = 1 code can take only IA1 = 0.75 IA2 (Q 0.847) or IA2 (Q 1.18), both outside 0.85 to 1.15.
+     - H
+     - Units of IA2 / 8 and a table from Q code to a unit count m of 2 to 16. G2 sets m for the Q = 1 code.
+     - ``k_law`` at every unit count used, and the block's ``q_unity`` at every corner and over 30 samples; not built yet.
+     - open
+   * - E3
+     - The mapping restores Q but not the BP gain, the BS notch or the AP gain.
+     - A loop model with 3 degrees on a Z+ and 5 on a Z- mapped to Q = 1 gives a BP gain of 1.147 at f0, a BS notch of 16.8 dB and an AP gain near -1.31, against 10 %, 20 dB and 10 %.
+     - H
+     - A triode ``nfet_01v8`` under each integrating capacitor, its gate from a replica fed by one more IB output of the f0 DAC, so its resistance tracks Rx (the cell ``mbalay_lead``).
+     - The rows of the triode cell for its tracking, the block's output gain, notch and all-pass rows (S4), and the full-scale study; not built yet.
+     - open
+   * - E4
+     - A plain virtual environment cannot import KLayout.
+     - The machine's KLayout 0.30 module reaches the interpreter through a path file in the interpreter's own site-packages. In an environment made by ``python3 -m venv`` both ``import klayout.db`` and ``import pytest`` failed, so the ring and centroid checks would crash and pip would fetch pytest.
+     - M
+     - The environment is made with ``--system-site-packages``, and the editable install in its own site-packages still comes first. ``make`` stops with a message unless ``klayout.db`` 0.30 imports from the environment.
+     - ``tests/test_install.py`` (``klayout.db`` 0.30 imports in the test run), and the ring and centroid checks of ``make test``, which import ``klayout.db`` from the environment.
+     - closed
+   * - G1
+     - The bottom plate stops shielding.
+     - With the triode under the bottom plate, current into C2's plate reaches LP with a gain of R/Rx, 0.14 nA at the LP pin per fF of VDDA-following conductor under the plate at 50 mV and 1 MHz. 1 200 um2 of such met2 is 100 fF and 14 nA, with no budget line.
+     - H
+     - The triode on the top plate's side with its replica referenced to VCM, or a VSSA met2 sheet under the plates with at most 10 fF of VDDA-following conductor facing a plate. A probe of both decides.
+     - The block's ripple row on the extracted layout; not built yet.
+     - open
+   * - G2
+     - The Q = 1 code kept the unit count of the untrimmed loop.
+     - m = 7 assumed Q = 1.18 at K = 1. With the triode, Q at K = 1 is 1.016 to 1.042, so m = 7 gives 0.89 to 0.91, and the worst of 30 samples (8.4 % low) gives 0.81 to 0.83 against 0.85.
+     - H
+     - m = 8, trimmed by the triode's unit count (one unit in 15 moves Q by about 0.009).
+     - ``q_unity`` and its 30 samples; not built yet.
+     - open
+   * - G3
+     - The all-pass row fails at code 8 as well.
+     - ``|AP + 1|`` was 0.103, 0.107 and 0.101 at code 8 (tt, ss, ff) and up to 0.161 at code 15 with ideal trims. The AP path keeps 4.0 degrees in the ZN1 of CCCII1 and 2.8 degrees in the MO-CCCA.
+     - H
+     - A lead of its own in the AP path that tracks the code. The row stays open until it holds.
+     - The block's all-pass row; not built yet.
+     - open
+   * - G4
+     - The ripple budget did not close.
+     - The extracted CCCIIs without the deep n-well path gave 74 nA at the pin against 61 nA budgeted. The VCM stages peak at 1 MHz, and the f0 DAC's devices put 14 fF on each IB pin against 3 fF.
+     - H
+     - The extracted cells held to 55 nA, a 1 MHz line in the budget for the VCM stages and one narrow cascode per IB pin.
+     - The block's ripple row and the supply row of each part; not built yet.
+     - open
+   * - G5
+     - Start-up with the capacitors floating.
+     - At code 0 the replica needs about 40 us to charge 7.2 pF to 0.40 V at 70 nA. Meanwhile the loop lifts a lightly loaded capacitor node to about 0.7 V, and the triode then drags it to about 0.05 V, from which the fold needs about 70 us. Releasing PD repeats it.
+     - M
+     - The triode's gate held at VDDA during PD, and a start-up delay.
+     - Start-up benches from a VDDA ramp and from PD release at codes 0, 8 and 15, ss and cold; not built yet.
      - open
 
 Each later part that builds a finding's test adds it and updates that row:
