@@ -215,6 +215,15 @@ def sim_status(row, output):
     return words[0]
 
 
+def check_exit(code, output, label):
+    """signoff sim exits with 1 when a row of the bench is missed, which still leaves every figure;
+    anything else but 0 is a failed run."""
+    lines = output.strip().splitlines()
+    finished = bool(lines) and lines[-1].startswith("Not a sign-off.")
+    if code not in (0, 1) or not finished:
+        raise McError(f"signoff sim exited with {code} on {label}:\n" + "\n".join(lines[-20:]))
+
+
 def expected_runs(row):
     count = SAMPLES
     for values in row.at.values():
@@ -237,11 +246,11 @@ def run_bench(rows, jobs, out=sys.stdout):
     bench_folder = folder / "spec" / row.bench
 
     def progress():
-        shown = -1
-        while not done.wait(10):
+        step, shown = max(1, total // 10), -1
+        while not done.wait(5):
             count = sum(1 for log in bench_folder.glob(f"{CORNER}*_sample_*/run.log")
                         if "Simulation executed" in log.read_text(errors="replace"))
-            if count != shown:
+            if count // step != shown // step:
                 print(f"   {label}: {count} of {total} samples", file=out, flush=True)
                 shown = count
     watcher = threading.Thread(target=progress, daemon=True)
@@ -253,8 +262,7 @@ def run_bench(rows, jobs, out=sys.stdout):
         watcher.join()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise McError(f"signoff sim exited with {result.returncode} on {label}:\n{result.stderr[-2000:]}")
+    check_exit(result.returncode, result.stdout, label)
 
     results = []
     for each in rows:

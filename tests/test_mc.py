@@ -215,3 +215,18 @@ def test_rows_of_one_bench_and_conditions_share_a_run():
     rows = [row(name="a", figure="mirror.x"), row(name="b", figure="dac.y"), row(name="c", figure="mirror.z"),
             row(name="d", figure="mirror.z", at={"code": 8})]
     assert [[each.name for each in group] for group in mc.groups(rows)] == [["a", "c"], ["b"], ["d"]]
+
+
+@pytest.mark.parametrize("code, output, fails", [
+    (0, "row rx_match, met: 2.9 %\nNot a sign-off. Extracted netlists\n", False),
+    (1, "row zcopy_phase, missed: 3.8 deg\nNot a sign-off. Extracted netlists\n", False),
+    (1, "Traceback (most recent call last):\n", True),
+    (2, "Not a sign-off. Extracted netlists\n", True),
+    (0, "", True),
+])
+def test_sim_exit(code, output, fails):
+    if fails:
+        with pytest.raises(mc.McError, match=f"exited with {code}"):
+            mc.check_exit(code, output, "cccii:cccii_rx")
+    else:
+        mc.check_exit(code, output, "cccii:cccii_rx")
