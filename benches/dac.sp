@@ -2,6 +2,7 @@
 
 .param unit = 70n
 .param vc = 0.75
+.csparam high = {vdd}
 
 Vdd vdd 0 {vdd}
 Iref vdd in dc {2 * unit}
@@ -10,20 +11,36 @@ Vout hold out 0
 Vterm hold 0 0.9
 Xdut in out d0 d1 d2 d3 d0b d1b d2b d3b vc 0 0 mbalay_dac_n4
 
-* code bits and their complements at the supply, decoded from one swept source
-Vcode code 0 0
-Bd0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
-Bd1 d1 0 V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-Bd2 d2 0 V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-Bd3 d3 0 V = {vdd} * floor((v(code) + 0.5) / 8)
-Bd0b d0b 0 V = {vdd} - v(d0)
-Bd1b d1b 0 V = {vdd} - v(d1)
-Bd2b d2b 0 V = {vdd} - v(d2)
-Bd3b d3b 0 V = {vdd} - v(d3)
+* code bits and their complements, set for each code by the control loop
+Vbit0 d0 0 0
+Vbit1 d1 0 0
+Vbit2 d2 0 0
+Vbit3 d3 0 0
+Vbar0 d0b 0 {vdd}
+Vbar1 d1b 0 {vdd}
+Vbar2 d2b 0 {vdd}
+Vbar3 d3b 0 {vdd}
 
 .control
-dc Vcode 0 15 1
-let iout = i(Vout)
+* one operating point a code
+let iout = vector(16)
+let code = 0
+while code < 16
+  let rest = code
+  foreach bit 0 1 2 3
+    let on = (rest - 2 * floor(rest / 2)) * high
+    let off = high - on
+    alter vbit$bit dc = $&on
+    alter vbar$bit dc = $&off
+    let rest = floor(rest / 2)
+  end
+  op
+  let const.iout[const.code] = i(vout)
+  destroy
+  let code = code + 1
+end
+
+* DNL against the end-point line
 let lsb = (iout[15] - iout[0]) / 15
 let steps = iout[1,15] - iout[0,14]
 let dnl = steps / lsb - 1
