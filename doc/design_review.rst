@@ -91,7 +91,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Thirty tt_mm samples (seeds 1 to 30) at code 8, with only the CCCIIs mismatched: loop 4/1 and copies 16/1 gave mean Q 0.943, sigma 0.074 and minimum 0.805; 8/2 and 25/2 gave a maximum of 1.172; copies of 16/4 and 50/4 doubled nominal Q through excess phase. A copy at gm/ID 22 with sigma(Vt) of 3.9 mV is off by about 9 %.
      - H
      - Only the loop devices run near gm/ID 20; copies and mirrors are sized for matching by area, each copy's sigma below 1.5 %, within the headroom rule; sigma(Q) budget of 4 % for both cells together (*mbalay architecture*, The CCCII(±)).
-     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: 1.17 % with 30 samples for ZP1 of CCCII1 at tt, code 8, on the extracted layout (1.31 % with 30 and 1.33 % with 300 samples on the schematic; no 300-sample run was made on the extraction), with every other copy printed by the bench; the biquad rows ``q_unity_mc`` are not built.
+     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: 1.17 % with 30 samples for ZP1 of CCCII1 at tt, code 8, on the extracted layout (1.16 % with 300 samples on the extracted layout, page Mismatch figures at 300 samples; 1.31 % with 30 and 1.33 % with 300 samples on the schematic), with every other copy printed by the bench; the biquad rows ``q_unity_mc`` are not built.
      - open
    * - R9
      - Full scale overdrives the low codes, and class-A bias sags when cold.
