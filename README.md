@@ -11,10 +11,28 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the `mbalay` package and builds every layout and netlist into `build/` |
+| `make` | installs the `mbalay` package into `.venv` and builds every layout and netlist into `build/` |
 | `make test` | runs `make`, pytest, and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make test` fails when any test fails or any `signoff run` ends in FAIL or ERROR.
+It prints the wall time of each stage as it ends (`== time build: 32 s`) and the
+total at the end. On two cores (`taskset -c 0,1 .ci/run` on a fresh clone with
+an empty HOME) the whole run took 702 s (11.7 minutes) at commit 2abab56.
+
+`make` creates a virtual environment in `.venv` inside the checkout and
+installs the package there in editable mode, so that every clone imports its
+own tree. The environment is made with `--system-site-packages`, because the
+machine's KLayout 0.30 module reaches Python through a path file in the
+interpreter's own site-packages. `make` stops with a message if `klayout.db`
+0.30 cannot be imported from the environment. Run Python tools of the project
+with `.venv/bin/python`.
+
+`make mc` runs every specification row that CI judges over 30 mismatch samples
+again over 300 samples at tt, and writes `doc/mc.rst` with both figures, the
+limit and the worst sample. It reads the 30-sample figures from the last
+`signoff run`, so run `make test` first. `ROWS="rx_match zcopy_mc"` limits it to
+some rows and `JOBS=6` sets the cores. It is not part of CI, and a full run is
+3 000 ngspice runs (ten benches of 300 samples).
 
 ## Tools
 
