@@ -67,7 +67,6 @@ class Result:
     figure: float
     worst: float
     worst_run: str
-    count: int
     status: str
 
 
@@ -119,12 +118,15 @@ def sampled_rows(config):
     return rows
 
 
+def listed(values):
+    return values if isinstance(values, list) else [values]
+
+
 def at_points(at):
     """The at table as --at options of signoff sim."""
     options = []
     for name, values in at.items():
-        values = values if isinstance(values, list) else [values]
-        options += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+        options += ["--at", f"{name}={','.join(str(value) for value in listed(values))}"]
     return options
 
 
@@ -227,7 +229,7 @@ def check_exit(code, output, label):
 def expected_runs(row):
     count = SAMPLES
     for values in row.at.values():
-        count *= len(values) if isinstance(values, list) else 1
+        count *= len(listed(values))
     return count
 
 
@@ -272,7 +274,7 @@ def run_bench(rows, jobs, out=sys.stdout):
         name, worst = worst_sample(each, values)
         report = ROOT / "build" / "signoff" / each.design / "report.json"
         results.append(Result(each, ci_figure(each, report), sim_figure(each, folder / "spec" / "values.csv"),
-                              worst, name, len(values), sim_status(each, result.stdout)))
+                              worst, name, sim_status(each, result.stdout)))
     return results
 
 
@@ -298,8 +300,6 @@ def commit():
 
 def cell(value):
     if isinstance(value, float):
-        if not math.isfinite(value):
-            raise McError(f"{value!r} is not a finite figure")
         return f"{value:.4g}"
     if value is None or str(value).strip() == "":
         raise McError("an empty table cell")

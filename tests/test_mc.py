@@ -17,7 +17,7 @@ def row(**changes):
 
 
 def result(**changes):
-    fields = dict(row=row(), ci=2.84, figure=2.9, worst=-8.1, worst_run="tt_sample_17", count=300, status="met")
+    fields = dict(row=row(), ci=2.84, figure=2.9, worst=-8.1, worst_run="tt_sample_17", status="met")
     fields.update(changes)
     return mc.Result(**fields)
 
