@@ -7,7 +7,7 @@ from ..primitives.diodes import Diodes
 from ..magic import Script
 from . import headroom, sizing
 from .parts import PartsCell
-from .floor import Floor
+from .placer import Placer
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
 CODES = {0: 70e-9, 8: 0.63e-6, 15: 1.12e-6}
@@ -266,33 +266,26 @@ class Cccii(PartsCell):
                                 "mbalay.cells.cccii", self.ports, self.headroom_terms(), instance)
 
     # layout
-    def floor(self, mags):
-        """Lower tier: the bias mirrors. Upper tier: the loop with the bias cascodes, every copy mirror
-        in one stack with its cascodes and common-gate devices, so that no copy node leaves its
-        channel, and the bias diodes."""
-        lower = ["nv", "nm", "pm"]
-        if self.zn:
-            copies = ["cgp", "d4", "d1", "d3", "pcasc", "d2", "cgn"]
-        else:
-            copies = ["cgp", "d1", "pcasc", "d2", "cgn"]
-        upper = [["loopn", "loopp", "bcasc"], copies, ["plow", "pcp", "diodes", "stack"]]
-        return Floor(lower, upper, self.parts(), self.connections(), mags, self.ports, quiet=self.quiet_nets())
+    def placer(self):
+        if getattr(self, "_placer", None) is None:
+            self._placer = Placer(self.name, self.units(), self.ports)
+        return self._placer
 
-    def quiet_nets(self):
-        """Signal nets that sit at a fixed voltage or follow VSSA; they keep clear of the bias nets,
-        which follow VDDA."""
-        return ["X", "Y", "F", "G", "A", "BN", "IN1", "IN4"] + [net for net in self.ports if net.startswith("Z")]
-
-    def devices(self):
+    def children(self):
         return []
 
+    def devices(self):
+        return self.placer().devices()
+
     def reads(self):
-        return [part.name for part in self.parts().values()]
+        return self.placer().reads()
 
     def assemble(self, mags):
         script = Script()
         script.add(f"cellname create {self.name}", f"load {self.name}", "snap internal")
-        self._rings = self.floor(mags).draw(script)
+        placer = self.placer()
+        placer.plan(mags)
+        self._rings = placer.draw(script)
         return script
 
     def rings(self):

@@ -4,6 +4,7 @@ import re
 from .. import kit
 from ..spice import Instance, Subcircuit
 from . import headroom, sizing
+from .placer import Unit
 
 CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
 
@@ -47,6 +48,20 @@ class PartsCell:
                     return mapping.get(net, f"x{key}.{net}")
                 found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
                               float(w), float(l), outer(gate)))
+        return found
+
+    def units(self):
+        """Every finger but the dummies, in each part's own order, for the row placer; inner nets of a
+        part are named <part>_<net>."""
+        found = []
+        nets = self.connections()
+        for key, part in self.parts().items():
+            mapping = dict(zip(part.ports, nets[key]))
+            for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
+                if drain == gate == source == bulk:
+                    continue
+                outer = [mapping.get(net, f"{key}_{net}") for net in (drain, gate, source, bulk)]
+                found.append(Unit(key, model.replace("sky130_fd_pr__", ""), float(w), float(l), *outer))
         return found
 
     def headroom_terms(self):
