@@ -17,7 +17,7 @@ from ..primitives.rings import TAP, grow, tap_ring
 SD = 0.29               # source or drain region of a finger, gate edge to diffusion edge
 BREAK = 0.40            # diffusion to diffusion where a chain is broken
 TRACK = 0.26            # met2 track, as wide as a via1 with its enclosure
-PITCH = 0.46            # met2 levels and met1 columns
+PITCH = 0.40            # met2 levels and met1 columns
 VIA = 0.26
 VIA_OVER = 0.06
 STRIP = 0.26
@@ -26,16 +26,19 @@ BELOW = 0.38            # diffusion bottom to the first level below it
 OVER = 0.20             # diffusion bottom to the first level over it
 GATE_RISE = 0.36        # gate pad top to the first gate level
 TAP_GAP = 0.30          # lowest level to the tap strip
+ENDCAP = 0.20           # diffusion bottom to below the gate's poly end
+TAP_RISER = 0.20        # content edge to the riser of a tap strip
 TAP_ROOM = 0.50         # left of a chain, for the riser that ties its tap strip
 WIDEST = 4.00          # widest finger; wider devices are folded
 ISLAND_WIDEST = 12.0    # in a deep n-well island, where a tall finger saves a wide frame
          # widest finger; wider devices are folded
+SEARCH_STARTS = 2       # common row widths from which the search descends
 MIN_LENGTH = 0.50       # fingers shorter than this never share diffusion, their gate heads would touch
 
 # wells
 WELL_OVER = 0.25        # n-well beyond a row or island's content
-POCKET_GAP = 0.60       # content to the pocket's p-tap ring
-WELL_GAP = 0.80         # p-tap ring to the edge of the n-well hole
+POCKET_GAP = 0.30       # content to the pocket's p-tap ring
+WELL_GAP = 0.35         # p-tap ring to the edge of the n-well hole
 NWELL_IN = 1.03         # n-well inside a deep n-well, around the hole
 NWELL_OUT = 0.40        # n-well outside a deep n-well
 NTAP_INSET = 0.82       # deep n-well edge to the inside of its n-tap ring
@@ -50,7 +53,8 @@ DNW_NWELL = 4.50        # nwell.7
 NWELL_SPACE = 1.27      # nwell.2a
 DNW_SUB = 0.80
 NWELL_SUB = 0.45
-SUB_SUB = 0.40
+SUB_SUB = 0.0
+SIDE_BY_SIDE = 0.40     # between rail segments in one row, whose tap strips must not come within li spacing
 
 CONTEXTS = ("dnw", "sub", "well", "vdda")
 
@@ -216,7 +220,7 @@ class Placer:
     def __init__(self, name, units, pins, ground="VSSA", supply="VDDA", widths=None):
         self.name, self.units, self.pins = name, list(units), list(pins)
         self.ground, self.supply = ground, supply
-        self.widths = widths or [kit.snap(20 + 4 * k) for k in range(21)]
+        self.widths = widths or [kit.snap(20 + 2 * k) for k in range(41)]
         for unit in self.units:
             context(unit, ground, supply)
         pockets = {context(unit, ground, supply)[1] for unit in self.units
@@ -243,8 +247,8 @@ class Placer:
         return [f"{self.name}_dev{k}" for k in range(len(self.kinds()))]
 
     # segments
-    def segments(self, target):
-        """Segments of each context; rail chains longer than target are folded."""
+    def segments(self, targets):
+        """Segments of each context; rail chains longer than their context's target are folded."""
         groups = {}
         for unit in self.units:
             kind, net = context(unit, self.ground, self.supply)
@@ -257,7 +261,7 @@ class Placer:
                 for (group, flavour, w), units in chains.items():
                     ordered = arrange(units)
                     slots = chain(ordered)
-                    parts = int(max(1, -(-width(slots) // target)))
+                    parts = int(max(1, -(-width(slots) // targets[kind])))
                     for piece in fold(ordered, parts):
                         rail = self.ground if kind == "sub" else self.supply
                         segment = Segment(kind, rail, [chain(piece)], group)
@@ -278,19 +282,33 @@ class Placer:
         return found
 
     def plan(self, mags):
-        """Try each target row width and keep the plan of least area."""
+        """Search a target row width for each well context, one context at a time, and keep the plan of
+        least area."""
         self.geometry = {name: finger_geometry(mags[name]) for name in self.reads()}
-        best = None
-        for target in self.widths:
+
+        def attempt(targets):
             try:
-                layout = Layout(self, target).build()
+                return Layout(self, dict(targets)).build()
             except PlacementError:
-                continue
-            if best is None or layout.area < best.area - 1e-9:
-                best = layout
-        if best is None:
+                return None
+
+        starts = [layout for layout in (attempt({kind: target for kind in CONTEXTS}) for target in self.widths)
+                  if layout]
+        if not starts:
             raise PlacementError(f"{self.name}: no row width from {self.widths[0]} to {self.widths[-1]} um "
                                  f"gives a plan")
+
+        # descend one context at a time from each of the best few common widths
+        best = None
+        for layout in sorted(starts, key=lambda layout: layout.area)[:SEARCH_STARTS]:
+            for _ in range(2):
+                for kind in CONTEXTS:
+                    for target in self.widths:
+                        trial = attempt(dict(layout.targets, **{kind: target}))
+                        if trial and trial.area < layout.area - 1e-9:
+                            layout = trial
+            if best is None or layout.area < best.area - 1e-9:
+                best = layout
         self.layout = best
         return best
 
@@ -322,8 +340,8 @@ def finger_geometry(mag):
 class Layout:
     """One plan at one target row width: rows, levels, columns and the cell box."""
 
-    def __init__(self, placer, target):
-        self.placer, self.target = placer, target
+    def __init__(self, placer, targets):
+        self.placer, self.targets = placer, targets
         self.pins = placer.pins
 
     # a finger's geometry relative to its diffusion's bottom left corner
@@ -337,9 +355,9 @@ class Layout:
                 "top": g["diff"][3] - y0, "origin": (x0, y0), "paint": g["paint"]}
 
     def build(self):
-        found = self.placer.segments(self.target)
+        found = self.placer.segments(self.targets)
         # first fit, widest item first; the chains of one group stay together unless the group was folded
-        rows = []
+        packed = []
         for kind in CONTEXTS:
             items = []
             for segment in found[kind]:
@@ -347,26 +365,65 @@ class Layout:
                     items[-1].append(segment)
                 else:
                     items.append([segment])
-            sizes = [sum(self.content_width(s) + self.margin(s)[0] + self.margin(s)[2] for s in item)
-                     + sum(self.spacing(a, b) for a, b in zip(item, item[1:])) for item in items]
             bins = []
-            for index in sorted(range(len(items)), key=lambda k: -sizes[k]):
+            for item in sorted(items, key=lambda item: -self.item_width(item)):
                 for members in bins:
-                    used = sum(sizes[k] + self.spacing(items[k][0], items[index][0]) for k in members)
-                    if used + sizes[index] <= self.target:
-                        members.append(index)
+                    if self.row_width(members + [item]) <= self.targets[kind]:
+                        members.append(item)
                         break
                 else:
-                    bins.append([index])
-            rows += [Row([s for k in sorted(members) for s in items[k]], kind) for members in bins]
+                    bins.append([item])
+            packed += bins
+
+        # move items into earlier rows of their own kind that still have room, without widening the cell
+        limit = max(self.row_width(members) for members in packed)
+        for index, members in enumerate(packed):
+            for later in packed[index + 1:]:
+                kinds = {s.kind for item in members for s in item}
+                for item in sorted(later, key=self.item_width):
+                    if {item[0].kind} == kinds and self.row_width(members + [item]) <= limit:
+                        members.append(item)
+                        later.remove(item)
+        rows = [Row([s for item in members for s in item], members[0][0].kind) for members in packed if members]
         self.rows = rows
         for row in rows:
             self.place_row(row)
+
+        # a rail row leans on the tap strip of a rail row of its kind just below it
+        previous = None
+        for row in rows:
+            row.kinds = {seg.kind for seg in row.segments}
+            rail = len(row.kinds) == 1 and row.kinds <= {"sub", "vdda"}
+            row.tapped = bool(row.kinds & {"sub", "vdda", "well"}) and not (
+                rail and previous is not None and previous.kinds == row.kinds and previous.tapped
+                and previous.width >= row.width)
+            previous = row
+
+        # each net that leaves its rows takes the channel on the side where most of its fingers are
+        self.width = max(row.width for row in rows)
+        xs = {}
+        for row in rows:
+            row.points = self.terminals(row)
+            for net, _, x, *_ in row.points:
+                xs.setdefault(net, []).append(x)
+        self.side = {net: "left" if net in self.pins or sum(v) / len(v) < self.width / 2 else "right"
+                     for net, v in xs.items()}
+        for row in rows:
+            self.levels(row)
         self.stack()
         self.route()
         return self
 
     # content and frames
+    def item_width(self, item):
+        return (sum(self.content_width(s) + self.margin(s)[0] + self.margin(s)[2] for s in item)
+                + sum(self.spacing(a, b) for a, b in zip(item, item[1:])))
+
+    def row_width(self, items):
+        segments = [s for item in items for s in item]
+        return (sum(self.content_width(s) + self.margin(s)[0] + self.margin(s)[2] for s in segments)
+                + sum(self.spacing(a, b) for a, b in zip(segments, segments[1:])))
+
     def content_width(self, segment):
         total = 0.0
         for index, slots in enumerate(segment.chains):
@@ -391,13 +448,19 @@ class Layout:
             return (WELL_OVER,) * 4
         return (0.0,) * 4
 
-    def spacing(self, a, b):
+    def spacing(self, a, b, vertical=False):
         kinds = {a.kind, b.kind}
+        if not vertical and kinds == {"sub"}:
+            return SIDE_BY_SIDE
+        if not vertical and kinds == {"vdda"}:
+            return SIDE_BY_SIDE - 2 * WELL_OVER
         same = a.net == b.net
         if kinds == {"dnw"}:
             return DNW_SPACE
         if "dnw" in kinds:
             return DNW_SUB if "sub" in kinds else DNW_NWELL
+        if kinds == {"vdda"}:
+            return -2 * WELL_OVER
         if kinds <= {"well", "vdda"}:
             return 0.0 if same else NWELL_SPACE
         if "sub" in kinds and len(kinds) == 2:
@@ -410,7 +473,7 @@ class Layout:
         x = 0.0
         for index, segment in enumerate(row.segments):
             if index:
-                x += self.spacing(row.segments[index - 1], segment)
+                x = max(other.box_x[1] + self.spacing(other, segment) for other in row.segments[:index])
             left, _, right, _ = self.margin(segment)
             first = x + left
             start = first + CLEAR + (TAP_ROOM if segment.kind != "dnw" else 0.0)
@@ -426,7 +489,6 @@ class Layout:
             segment.box_x = (x, start + CLEAR + right)
             x = segment.box_x[1]
         row.width = x
-        self.levels(row)
 
     def terminals(self, row):
         """Each net's connection points in a row as (net, kind, x, reach, slot, side): kind "sd" for a
@@ -467,6 +529,9 @@ class Layout:
                             row.straps.append((slot, side, sx))
                         points.append((net, "sd", sx, reach, slot, side))
                 row.runs += [run for run in runs if run is not None]
+        for segment in row.segments:
+            if row.tapped and segment.kind != "dnw":
+                points.append((segment.net, "sd", segment.content_x[0] + TAP_RISER, (99.0, -99.0), None, None))
         strapped_slots = {id(slot) for slot, _, _ in row.straps}
         for gate, slots in row.runs:
             if not any(id(slot) in strapped_slots for slot in slots):
@@ -476,8 +541,7 @@ class Layout:
 
     def levels(self, row):
         """Left-edge assignment of every net of the row to a met2 level."""
-        points = self.terminals(row)
-        row.points = points
+        points = row.points
         tallest = max(self.shape(s.unit)["top"] for seg in row.segments for s in seg.fingers())
         pad_top = max(self.shape(s.unit)["pad"][3] for seg in row.segments for s in seg.fingers())
         over = []
@@ -504,8 +568,9 @@ class Layout:
         below = 0
         above = 0
         for (net, kind), entry in sorted(nets.items(), key=order):
-            start = -1e9 if self.leaves(row, net, kind) else min(entry["xs"]) - 0.5
-            span = (start, max(entry["xs"]) + 0.5)
+            span = (min(entry["xs"]) - 0.5, max(entry["xs"]) + 0.5)
+            if self.leaves(row, net, kind):
+                span = (-1e9, span[1]) if self.side[net] == "left" else (span[0], 1e9)
             if kind == "sd":
                 low, high = entry["reach"]
                 candidates = [("over", k) for k, y in enumerate(over) if low <= y <= high]
@@ -548,8 +613,8 @@ class Layout:
     def stack(self):
         """Rows bottom to top, each at the least height its rules allow against every row below."""
         for row in self.rows:
-            lowest = -BELOW - max(0, row.below - 1) * PITCH - VIA / 2 - VIA_OVER
-            tap = any(seg.kind in ("sub", "vdda", "well") for seg in row.segments)
+            lowest = -BELOW - (row.below - 1) * PITCH - VIA / 2 - VIA_OVER if row.below else -ENDCAP
+            tap = row.tapped
             bottom = lowest - (TAP_GAP + TAP if tap else 0.0) - CLEAR
             if row.above:
                 top = row.pad_top + GATE_RISE + (row.above - 1) * PITCH + VIA / 2 + VIA_OVER + CLEAR
@@ -563,7 +628,7 @@ class Layout:
             for other in placed:
                 for a in other.segments:
                     for b in row.segments:
-                        gap = self.spacing(a, b)
+                        gap = self.spacing(a, b, vertical=True)
                         base = max(base, other.base + other.content_y[1] + self.margin(a)[3] + gap
                                    + self.margin(b)[1] - row.content_y[0])
             row.base = kit.snap(base) if placed else kit.snap(self.margin(row.segments[0])[1] - row.content_y[0])
@@ -571,13 +636,13 @@ class Layout:
 
     # channel
     def route(self):
-        """Track heights of every net, the columns of the channel and the cell box."""
+        """Track heights of every net, the columns of both channels and the cell box."""
         spans = {}
         self.tracks = []
         for row in self.rows:
             for (net, kind), (level, span) in row.assigned.items():
                 y = kit.snap(row.base + self.level_y(row, level))
-                leaves = span[0] < -1e8
+                leaves = span[0] < -1e8 or span[1] > 1e8
                 self.tracks.append((row, net, kind, y, span, leaves))
                 if leaves:
                     spans.setdefault(net, []).append(y)
@@ -595,30 +660,36 @@ class Layout:
             taken.add(choice)
             self.stubs[pin] = choice
 
-        # pin columns at the left, the others packed by height
-        self.columns = {}
-        for k, pin in enumerate(self.pins):
-            self.columns[pin] = kit.snap((k + 0.5) * PITCH)
-        lanes = []
-        for net in sorted((n for n in spans if n not in self.pins), key=lambda n: (min(spans[n]), n)):
+        # columns packed by height in each channel, pins first and outermost
+        lanes = {"left": [], "right": []}
+        lane_of = {}
+        for net in sorted(spans, key=lambda n: (n not in self.pins, min(spans[n]), n)):
             low, high = min(spans[net]), max(spans[net])
-            for index, last in enumerate(lanes):
-                if last + PITCH < low:
+            side = lanes[self.side[net]]
+            for index, last in enumerate(side):
+                if last + PITCH + VIA + 2 * VIA_OVER < low:
                     break
             else:
-                index = len(lanes)
-                lanes.append(None)
-            lanes[index] = high
-            self.columns[net] = kit.snap((len(self.pins) + index + 0.5) * PITCH)
+                index = len(side)
+                side.append(None)
+            side[index] = high
+            lane_of[net] = index
+        left = len(lanes["left"]) * PITCH + CLEAR
+        self.origin = kit.snap(left + 0.5)
+        right = kit.snap(self.origin + self.width + 0.5)
+        self.columns = {}
+        for net, index in lane_of.items():
+            if self.side[net] == "left":
+                self.columns[net] = kit.snap(left - CLEAR - (index + 0.5) * PITCH)
+            else:
+                self.columns[net] = kit.snap(right + CLEAR + (index + 0.5) * PITCH)
         self.spans = spans
-        channel = (len(self.pins) + len(lanes)) * PITCH + CLEAR
-        self.origin = kit.snap(channel + 0.5)
 
         # cell box inside the ring
-        xs, ys = [0.0], []
+        xs, ys = [0.0, right + (2 * CLEAR + len(lanes["right"]) * PITCH if lanes["right"] else 0.0)], []
         for row in self.rows:
             for seg in row.segments:
-                left, bottom, right, top = self.margin(seg)
+                left_margin, bottom, right_margin, top = self.margin(seg)
                 out = NWELL_OUT if seg.kind == "dnw" else 0.0
                 xs += [self.origin + seg.box_x[1] + out]
                 ys += [row.base + row.content_y[0] - bottom - out, row.base + row.content_y[1] + top + out]
@@ -639,10 +710,12 @@ class Layout:
         ends = {}
         for row, net, kind, y, span, leaves in self.tracks:
             xs = [self.origin + x for x in row.nets[(net, kind)]["xs"]]
-            left = self.columns[net] - VIA / 2 - VIA_OVER if leaves else min(xs) - VIA / 2 - VIA_OVER
+            if leaves:
+                xs.append(self.columns[net])
+            left, right = min(xs) - VIA / 2 - VIA_OVER, max(xs) + VIA / 2 + VIA_OVER
             if net in self.stubs and self.stubs[net] == y:
                 left = self.edge
-            script.paint("metal2", (left, y - TRACK / 2, max(xs) + VIA / 2 + VIA_OVER, y + TRACK / 2))
+            script.paint("metal2", (left, y - TRACK / 2, right, y + TRACK / 2))
             if leaves:
                 via(script, self.columns[net], y)
         for net, ys in self.spans.items():
@@ -679,6 +752,8 @@ class Layout:
 
         # strips to their tracks, gate runs to theirs
         for net, kind, x, reach, slot, side in row.points:
+            if slot is None:
+                continue
             y = self.track_y(row, net, kind)
             if kind == "gate":
                 pad = self.shape(slot.unit)["pad"]
@@ -747,13 +822,15 @@ class Layout:
         x1, x2 = ox + segment.content_x[0], ox + segment.content_x[1]
         y1, y2 = oy + row.content_y[0], oy + row.content_y[1]
         if segment.kind != "dnw":
+            if not row.tapped:
+                return []
             polarity = "n" if segment.kind == "sub" else "p"
             ty = oy + row.tap_y
             tap_strip(script, polarity, (x1, ty, x2, ty + TAP))
 
             # tie the strip up to the bulk track at its left end
             y = self.track_y(row, segment.net, "sd")
-            column = x1 + 0.20
+            column = x1 + TAP_RISER
             script.paint("viali", (column - 0.085, ty + 0.12, column + 0.085, ty + TAP - 0.12))
             riser(script, column, ty + 0.06, y)
             return []
