@@ -134,6 +134,32 @@ def arrange(units):
     return [first[drain] for drain in order]
 
 
+def stacked(chains):
+    """A cascode group's upper chain woven into its lower one, each cascode pair beside the pair under
+    it, so that the node between them stays local; other groups keep one chain for each size."""
+    if len(chains) != 2:
+        return chains
+    for lower, upper in (chains, chains[::-1]):
+        if len(lower) == len(upper) and sorted(u.source for u in upper) == sorted(u.drain for u in lower):
+            break
+    else:
+        return chains
+    order = arrange(lower)
+    remaining = list(upper)
+    woven, index = [], 0
+    while index < len(order):
+        drain = order[index].drain
+        run = []
+        while index < len(order) and order[index].drain == drain:
+            run.append(order[index])
+            index += 1
+        above = [unit for unit in remaining if unit.source == drain][:len(run)]
+        for unit in above:
+            remaining.remove(unit)
+        woven += run + above
+    return [woven]
+
+
 @dataclass
 class Slot:
     """A placed finger: its unit, the nets on its left and right diffusion, and where its diffusion starts."""
@@ -153,7 +179,7 @@ def chain(units, dummies=True):
         a, b = unit.source, unit.drain
         previous = slots[-1] if slots else None
         share = (previous is not None and unit.l >= MIN_LENGTH and previous.unit.l >= MIN_LENGTH
-                 and not previous.unit.dummy)
+                 and not previous.unit.dummy and (previous.unit.flavour, previous.unit.w) == (unit.flavour, unit.w))
         if share and previous.right == b:
             a, b = b, a
         slots.append(Slot(unit, a, b, shared=share and previous.right == a))
@@ -258,7 +284,8 @@ class Placer:
         islands = {}
         for (kind, label), chains in groups.items():
             if kind in ("sub", "vdda"):
-                for (group, flavour, w), units in chains.items():
+                for units in stacked(list(chains.values())):
+                    group = units[0].group
                     ordered = arrange(units)
                     slots = chain(ordered)
                     parts = int(max(1, -(-width(slots) // targets[kind])))
@@ -505,7 +532,8 @@ class Layout:
                     # gate runs of neighbours on one gate net
                     if unit.dummy:
                         runs.append(None)
-                    elif runs and runs[-1] is not None and runs[-1][0] == unit.gate:
+                    elif (runs and runs[-1] is not None and runs[-1][0] == unit.gate
+                          and runs[-1][1][-1].unit.w == unit.w):
                         runs[-1][1].append(slot)
                     else:
                         runs.append((unit.gate, [slot]))
@@ -787,7 +815,7 @@ class Layout:
     def paint_gates(self, script, slots, ox, oy):
         """Bridge the gate pads of neighbours on one gate net."""
         for a, b in zip(slots, slots[1:]):
-            if a.unit.dummy or b.unit.dummy or a.unit.gate != b.unit.gate:
+            if a.unit.dummy or b.unit.dummy or a.unit.gate != b.unit.gate or a.unit.w != b.unit.w:
                 continue
             pa, pb = self.shape(a.unit)["pad"], self.shape(b.unit)["pad"]
             script.paint("metal1", (ox + a.at + pa[2] - 0.05, oy + max(pa[1], pb[1]), ox + b.at + pb[0] + 0.05,
