@@ -15,13 +15,13 @@ from ..primitives.rings import TAP, grow, tap_ring
 
 # Layout rules in um
 SD = 0.29               # source or drain region of a finger, gate edge to diffusion edge
-BREAK = 0.40            # diffusion to diffusion where a chain is broken
+BREAK = 0.30            # diffusion to diffusion where a chain is broken
 TRACK = 0.26            # met2 track, as wide as a via1 with its enclosure
 PITCH = 0.40            # met2 levels and met1 columns
 VIA = 0.26
 VIA_OVER = 0.06
 STRIP = 0.26
-CLEAR = 0.30            # spacing kept between unrelated shapes
+CLEAR = 0.24            # spacing kept between unrelated shapes
 BELOW = 0.38            # diffusion bottom to the first level below it
 OVER = 0.20             # diffusion bottom to the first level over it
 GATE_RISE = 0.36        # gate pad top to the first gate level
