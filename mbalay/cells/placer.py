@@ -24,8 +24,8 @@ STRIP = 0.26
 CLEAR = 0.24            # spacing kept between unrelated shapes
 BELOW = 0.38            # diffusion bottom to the first level below it
 OVER = 0.20             # diffusion bottom to the first level over it
-GATE_RISE = 0.36        # gate pad top to the first gate level
-TAP_GAP = 0.30          # lowest level to the tap strip
+GATE_RISE = 0.30        # gate pad top to the first gate level
+TAP_GAP = 0.20          # lowest level to the tap strip
 ENDCAP = 0.20           # diffusion bottom to below the gate's poly end
 TAP_RISER = 0.20        # content edge to the riser of a tap strip
 TAP_ROOM = 0.50         # left of a chain, for the riser that ties its tap strip
@@ -36,13 +36,13 @@ SEARCH_STARTS = 2       # common row widths from which the search descends
 MIN_LENGTH = 0.50       # fingers shorter than this never share diffusion, their gate heads would touch
 
 # wells
-WELL_OVER = 0.25        # n-well beyond a row or island's content
+WELL_OVER = 0.20        # n-well beyond a row or island's content
 POCKET_GAP = 0.30       # content to the pocket's p-tap ring
 WELL_GAP = 0.35         # p-tap ring to the edge of the n-well hole
 NWELL_IN = 1.03         # n-well inside a deep n-well, around the hole
 NWELL_OUT = 0.40        # n-well outside a deep n-well
 NTAP_INSET = 0.82       # deep n-well edge to the inside of its n-tap ring
-ISLAND_IN = 1.25        # deep n-well edge to PMOS content inside it
+ISLAND_IN = 1.00        # deep n-well edge to PMOS content inside it
 HOLE_GAP = 0.40         # n-well hole to PMOS content beside it
 RING_GAP = 0.50         # outer ring to the nearest well or content
 PORT_REACH = 0.60
