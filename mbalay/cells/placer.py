@@ -28,7 +28,7 @@ GATE_RISE = 0.30        # gate pad top to the first gate level
 TAP_GAP = 0.20          # lowest level to the tap strip
 ENDCAP = 0.20           # diffusion bottom to below the gate's poly end
 TAP_RISER = 0.20        # content edge to the riser of a tap strip
-TAP_ROOM = 0.50         # left of a chain, for the riser that ties its tap strip
+TAP_ROOM = 0.30         # left of a chain, for the riser that ties its tap strip
 WIDEST = 4.00          # widest finger; wider devices are folded
 ISLAND_WIDEST = 12.0    # in a deep n-well island, where a tall finger saves a wide frame
          # widest finger; wider devices are folded
@@ -38,14 +38,14 @@ MIN_LENGTH = 0.50       # fingers shorter than this never share diffusion, their
 # wells
 WELL_OVER = 0.20        # n-well beyond a row or island's content
 POCKET_GAP = 0.30       # content to the pocket's p-tap ring
-WELL_GAP = 0.35         # p-tap ring to the edge of the n-well hole
+WELL_GAP = 0.20         # p-tap ring to the edge of the n-well hole
 NWELL_IN = 1.03         # n-well inside a deep n-well, around the hole
 NWELL_OUT = 0.40        # n-well outside a deep n-well
 NTAP_INSET = 0.82       # deep n-well edge to the inside of its n-tap ring
 ISLAND_IN = 1.00        # deep n-well edge to PMOS content inside it
 HOLE_GAP = 0.40         # n-well hole to PMOS content beside it
-RING_GAP = 0.50         # outer ring to the nearest well or content
-PORT_REACH = 0.60
+RING_GAP = 0.30         # outer ring to the nearest well or content
+PORT_REACH = 0.30
 
 # spacing between the well boxes of two neighbours
 DNW_SPACE = 6.30        # dnwell.3
@@ -468,7 +468,7 @@ class Layout:
     def margin(self, segment):
         """Content to the well box on the left, bottom, right and top."""
         if segment.kind == "dnw":
-            frame = POCKET_GAP + TAP + WELL_GAP + NWELL_IN
+            frame = POCKET_GAP - CLEAR + TAP + WELL_GAP + NWELL_IN
             right = ISLAND_IN if segment.pocket < len(segment.chains) else frame
             return (frame, frame, right, frame)
         if segment.kind in ("well", "vdda"):
@@ -842,7 +842,7 @@ class Layout:
         ox, oy = self.origin, row.base
         px1, px2 = ox + segment.pocket_x[0], ox + segment.pocket_x[1]
         y1, y2 = oy + row.content_y[0], oy + row.content_y[1]
-        return (px1 - POCKET_GAP + CLEAR, y1 - POCKET_GAP, px2 + POCKET_GAP - CLEAR, y2 + POCKET_GAP)
+        return (px1 - POCKET_GAP + CLEAR, y1 - POCKET_GAP + CLEAR, px2 + POCKET_GAP - CLEAR, y2 + POCKET_GAP - CLEAR)
 
     def draw_taps(self, script, row, segment):
         """Tap strips of rail rows and n-well islands, rings of deep n-well islands."""
