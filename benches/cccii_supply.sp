@@ -1,4 +1,4 @@
-* CCCII supply: current drawn from VDDA, and VDDA to Z transadmittance from 10 kHz to 1 MHz
+* CCCII supply: current drawn from VDDA, and VDDA to Z and Y transadmittance from 10 kHz to 1 MHz
 
 .param code = 15
 .param unit = 70n
@@ -22,8 +22,12 @@ V2zp1 cm zp1_2 0
 V2zn1 cm zn1_2 0
 V2zn2 cm zn2_2 0
 
-Xdut1 cm cm zp1_1 zp2_1 zp3_1 zn1_1 ib1 vdda1 0 mbalay_cccii1
-Xdut2 cm cm zp1_2 zn1_2 zn2_2 ib2 vdda2 0 mbalay_cccii2
+* meter each Y, held at the common mode
+V1y cm y_1 0
+V2y cm y_2 0
+
+Xdut1 y_1 cm zp1_1 zp2_1 zp3_1 zn1_1 ib1 vdda1 0 mbalay_cccii1
+Xdut2 y_2 cm zp1_2 zn1_2 zn2_2 ib2 vdda2 0 mbalay_cccii2
 
 .control
 * measure the supply current of each cell, then take the larger
@@ -54,6 +58,15 @@ compose band values $found
 let vdda_gm_ns = vecmax(band)
 echo "vdda_gm_ns = $&vdda_gm_ns"
 
+* take the Y current of each cell in the same band
+let y_cccii1_ns = vecmax(mag(i(V1y))) * 1e9
+let y_cccii2_ns = vecmax(mag(i(V2y))) * 1e9
+echo "vdda_y_cccii1_ns = $&y_cccii1_ns"
+echo "vdda_y_cccii2_ns = $&y_cccii2_ns"
+compose ypins values ($&y_cccii1_ns) ($&y_cccii2_ns)
+let vdda_y_ns = vecmax(ypins)
+echo "vdda_y_ns = $&vdda_y_ns"
+
 ac lin 65 360k 1meg
 set found = ""
 foreach pin zp1 zp2 zp3 zn1
@@ -69,5 +82,13 @@ end
 compose band values $found
 let vdda_gm_hf_ns = vecmax(band)
 echo "vdda_gm_hf_ns = $&vdda_gm_hf_ns"
+
+let y_cccii1_ns = vecmax(mag(i(V1y))) * 1e9
+let y_cccii2_ns = vecmax(mag(i(V2y))) * 1e9
+echo "vdda_y_hf_cccii1_ns = $&y_cccii1_ns"
+echo "vdda_y_hf_cccii2_ns = $&y_cccii2_ns"
+compose ypins values ($&y_cccii1_ns) ($&y_cccii2_ns)
+let vdda_y_hf_ns = vecmax(ypins)
+echo "vdda_y_hf_ns = $&vdda_y_hf_ns"
 .endc
 .end

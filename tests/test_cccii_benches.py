@@ -333,6 +333,28 @@ def test_vdda_gm_either_side_of_its_limit(tmp_path, row, figure, frequency, limi
     assert meets(row, one(figures, figure)) == (scale < 1)
 
 
+@pytest.mark.parametrize("cells, low, high", [
+    ({"mbalay_cccii1": {"cvdda_y": "2f"}, "mbalay_cccii2": {"gm_y": "5n"}}, 5, gm_at(0, 2e-15, 1e6)),
+    ({"mbalay_cccii1": {"gm_y": "5n"}, "mbalay_cccii2": {"cvdda_y": "2f"}}, 5, gm_at(0, 2e-15, 1e6)),
+])
+def test_vdda_y_takes_the_larger_cell_in_each_band(tmp_path, cells, low, high):
+    # the Y current must not reach the Z figures
+    _, figures = run("cccii_supply", tmp_path, cells)
+    assert one(figures, "vdda_y_ns") == pytest.approx(low, rel=1e-5)
+    assert one(figures, "vdda_y_hf_ns") == pytest.approx(high, rel=1e-5)
+    assert one(figures, "vdda_gm_ns") == pytest.approx(0, abs=1e-6)
+    assert one(figures, "vdda_gm_hf_ns") == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("row, figure, frequency, limit", [("vdda_y", "vdda_y_ns", 360e3, 6), ("vdda_y_hf", "vdda_y_hf_ns", 1e6, 30)])
+@pytest.mark.parametrize("scale", [0.999, 1.001])
+def test_vdda_y_either_side_of_its_limit(tmp_path, row, figure, frequency, limit, scale):
+    capacitance = limit * 1e-9 * scale / (2 * math.pi * frequency)
+    _, figures = run("cccii_supply", tmp_path, {"mbalay_cccii1": {"cvdda_y": capacitance}})
+    assert one(figures, figure.replace("_ns", "_cccii1_ns")) == pytest.approx(limit * scale, rel=1e-5)
+    assert meets(row, one(figures, figure)) == (scale < 1)
+
+
 @pytest.mark.parametrize("first, second", [(25e-6, 28.8e-6), (28.8e-6, 25e-6)])
 def test_idd_takes_the_larger_cell(tmp_path, first, second):
     _, figures = run("cccii_supply", tmp_path, {"mbalay_cccii1": {"iq": first}, "mbalay_cccii2": {"iq": second}})
@@ -360,7 +382,8 @@ def test_code_sets_the_bias_of_zout_and_supply(tmp_path, code):
 
 FIGURES = {"cccii_headroom": [("headroom_mv", "headroom")], "cccii_rx": [("rx_span", "rx_span"), ("rx_mid_kohm", "rx_mid_tt"), ("rx_match_pct", "rx_match")],
            "cccii_copies": [("transfer", "transfer"), ("zcopy_phase_deg", "zcopy_phase"), ("zcopy_phase_inv_deg", "zcopy_phase_inv"), ("zcopy_mc_pct", "zcopy_mc")],
-           "cccii_zout": [("zout_ratio", "zout_ratio")], "cccii_supply": [("vdda_gm_ns", "vdda_gm"), ("vdda_gm_hf_ns", "vdda_gm_hf"), ("idd_ua", "idd")]}
+           "cccii_zout": [("zout_ratio", "zout_ratio")], "cccii_supply": [("vdda_gm_ns", "vdda_gm"), ("vdda_gm_hf_ns", "vdda_gm_hf"), ("vdda_y_ns", "vdda_y"),
+                            ("vdda_y_hf_ns", "vdda_y_hf"), ("idd_ua", "idd")]}
 
 
 @pytest.mark.parametrize("bench", FIGURES)

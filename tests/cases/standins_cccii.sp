@@ -32,11 +32,14 @@ Bfar far VSSA V = {room} - {squeeze} * i(Vbias) / 1.12u + {swing} * i(Vsense) / 
 + rout_zp1=1e15 rout_zp2=1e15 rout_zp3=1e15 rout_zn1=1e15
 + gm_zp1=0 gm_zp2=0 gm_zp3=0 gm_zn1=0
 + cvdda_zp1=0 cvdda_zp2=0 cvdda_zp3=0 cvdda_zn1=0
++ gm_y=0 cvdda_y=0
 Xx Y X sense IB VDDA VSSA standin_x rxib={rxib} rs={rs} iq={iq} alive={alive} room={room} squeeze={squeeze} swing={swing}
 Xzp1 ZP1 sense VDDA VSSA standin_copy gain={gain_zp1} pole={pole_zp1} rout={rout_zp1} gm={gm_zp1} cvdda={cvdda_zp1}
 Xzp2 ZP2 sense VDDA VSSA standin_copy gain={gain_zp2} pole={pole_zp2} rout={rout_zp2} gm={gm_zp2} cvdda={cvdda_zp2}
 Xzp3 ZP3 sense VDDA VSSA standin_copy gain={gain_zp3} pole={pole_zp3} rout={rout_zp3} gm={gm_zp3} cvdda={cvdda_zp3}
 Xzn1 ZN1 sense VDDA VSSA standin_copy gain={gain_zn1} pole={pole_zn1} rout={rout_zn1} gm={gm_zn1} cvdda={cvdda_zn1}
+Gvdday Y VSSA VDDA VSSA {gm_y}
+Cvdday VDDA Y {cvdda_y}
 .ends mbalay_cccii1
 
 * CCCII2: one Z+ and two Z-
@@ -46,8 +49,11 @@ Xzn1 ZN1 sense VDDA VSSA standin_copy gain={gain_zn1} pole={pole_zn1} rout={rout
 + rout_zp1=1e15 rout_zn1=1e15 rout_zn2=1e15
 + gm_zp1=0 gm_zn1=0 gm_zn2=0
 + cvdda_zp1=0 cvdda_zn1=0 cvdda_zn2=0
++ gm_y=0 cvdda_y=0
 Xx Y X sense IB VDDA VSSA standin_x rxib={rxib} rs={rs} iq={iq} alive={alive} room={room} squeeze={squeeze} swing={swing}
 Xzp1 ZP1 sense VDDA VSSA standin_copy gain={gain_zp1} pole={pole_zp1} rout={rout_zp1} gm={gm_zp1} cvdda={cvdda_zp1}
 Xzn1 ZN1 sense VDDA VSSA standin_copy gain={gain_zn1} pole={pole_zn1} rout={rout_zn1} gm={gm_zn1} cvdda={cvdda_zn1}
 Xzn2 ZN2 sense VDDA VSSA standin_copy gain={gain_zn2} pole={pole_zn2} rout={rout_zn2} gm={gm_zn2} cvdda={cvdda_zn2}
+Gvdday Y VSSA VDDA VSSA {gm_y}
+Cvdday VDDA Y {cvdda_y}
 .ends mbalay_cccii2

@@ -101,6 +101,7 @@ behaviour with these parameters on the instance:
 | `pole_PIN` | 1e15 | pole of the copy in Hz (negative for a lead) |
 | `rout_PIN` | 1e15 | output resistance to VSSA |
 | `gm_PIN`, `cvdda_PIN` | 0, 0 | conductance and capacitance from VDDA |
+| `gm_y`, `cvdda_y` | 0, 0 | conductance and capacitance from VDDA to Y |
 
 The headroom bench includes the generator's margin expression for each cell.
 The tests replace it with `standins_cccii1.headroom.inc` and
