@@ -268,8 +268,14 @@ class Cccii(PartsCell):
     # layout
     def placer(self):
         if getattr(self, "_placer", None) is None:
-            self._placer = Placer(self.name, self.units(), self.ports)
+            self._placer = Placer(self.name, self.units(), self.ports, loud=self.loud_nets())
         return self._placer
+
+    def loud_nets(self):
+        """Bias and PMOS mirror nets, which follow VDDA."""
+        nets = {"I0M", "NMM", "BNM", "VGM", "NVIN", "VCL", "VCP", "IN2", "IN3", "D2R", "D3R"}
+        nets |= {f"D2O{k}" for k in range(1, self.zp + 2)} | {f"D3O{k}" for k in range(1, self.zn + 1)}
+        return nets
 
     def children(self):
         return []

@@ -32,7 +32,7 @@ TAP_ROOM = 0.30         # left of a chain, for the riser that ties its tap strip
 WIDEST = 4.00          # widest finger; wider devices are folded
 ISLAND_WIDEST = 12.0    # in a deep n-well island, where a tall finger saves a wide frame
          # widest finger; wider devices are folded
-SEARCH_STARTS = 2       # common row widths from which the search descends
+SEARCH_STARTS = 4       # common row widths from which the search descends
 MIN_LENGTH = 0.50       # fingers shorter than this never share diffusion, their gate heads would touch
 
 # wells
@@ -243,8 +243,9 @@ class Placer:
     units is the list of fingers in the order each group wants them; pins are the cell's ports in
     order. Call plan(mags) with the device cells' geometry, then draw(script)."""
 
-    def __init__(self, name, units, pins, ground="VSSA", supply="VDDA", widths=None):
+    def __init__(self, name, units, pins, ground="VSSA", supply="VDDA", widths=None, loud=()):
         self.name, self.units, self.pins = name, list(units), list(pins)
+        self.loud = set(loud)
         self.ground, self.supply = ground, supply
         self.widths = widths or [kit.snap(20 + 2 * k) for k in range(41)]
         for unit in self.units:
@@ -426,7 +427,7 @@ class Layout:
                 and previous.width >= row.width)
             previous = row
 
-        # each net that leaves its rows takes the channel on the side where most of its fingers are
+        # each net that leaves its rows takes the channel nearer its fingers; the pins leave on the left
         self.width = max(row.width for row in rows)
         xs = {}
         for row in rows:
@@ -589,10 +590,11 @@ class Layout:
         row.assigned = {}
         occupied = {}
 
-        # nets bound for the channel come first, then the rest from the left
+        # left edge first: nets bound for the left channel, then every other by where its track starts
         def order(item):
             (net, kind), entry = item
-            return (0 if self.leaves(row, net, kind) else 1, min(entry["xs"]), net, kind)
+            left = self.leaves(row, net, kind) and self.side[net] == "left"
+            return (0 if left else 1, min(entry["xs"]), net, kind)
         below = 0
         above = 0
         for (net, kind), entry in sorted(nets.items(), key=order):
@@ -691,14 +693,23 @@ class Layout:
         # columns packed by height in each channel, pins first and outermost
         lanes = {"left": [], "right": []}
         lane_of = {}
-        for net in sorted(spans, key=lambda n: (n not in self.pins, min(spans[n]), n)):
+        # Quiet nets take the lanes next to the rows and nets that follow the supply the outer ones, so
+        # that the two meet in one pair of lanes at most.
+        loud = self.placer.loud
+        for net in sorted(spans, key=lambda n: (n in loud, n not in self.pins, min(spans[n]), n)):
             low, high = min(spans[net]), max(spans[net])
             side = lanes[self.side[net]]
-            for index, last in enumerate(side):
-                if last + PITCH + VIA + 2 * VIA_OVER < low:
+            first = 0
+            if net in loud:
+                first = max([lane_of[n] + 1 for n in spans if n in lane_of and n not in loud
+                             and self.side[n] == self.side[net]] or [0])
+            for index in range(first, len(side)):
+                if side[index] is None or side[index] + PITCH + VIA + 2 * VIA_OVER < low:
                     break
             else:
                 index = len(side)
+                side.append(None)
+            while len(side) <= index:
                 side.append(None)
             side[index] = high
             lane_of[net] = index
@@ -865,11 +876,11 @@ class Layout:
 
         # pocket ring and the deep n-well's n-tap ring, both tied to the island net where its track crosses
         rings = []
-        entry, centre = tap_ring(script, self.pocket(row, segment), "ptap", segment.net, f"{segment.name}.pocket")
+        entry, centre = tap_ring(script, self.pocket(row, segment), "ptap", segment.net, f"pocket_{segment.net}")
         rings.append(entry)
         left, bottom, right, top = self.margin(segment)
         well = (x1 - left, y1 - bottom, x2 + right, y2 + top)
-        entry2, ntap = tap_ring(script, grow(well, -NTAP_INSET), "ntap", segment.net, f"{segment.name}.dnw")
+        entry2, ntap = tap_ring(script, grow(well, -NTAP_INSET), "ntap", segment.net, f"dnw_{segment.net}")
         rings.append(entry2)
         y = self.track_y(row, segment.net, "sd")
         via(script, centre[0], y)

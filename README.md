@@ -51,7 +51,7 @@ signed off.
 
 | Path | Contents |
 |---|---|
-| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the CCCII(±) with its floorplan, and the MO-CCCA), `checks/` (ring and centroid checks), `study/` (the Rx and K studies, and `coupling.py`, which sums the capacitance between two nets of an extracted netlist), `mc.py` (`make mc`) |
+| `mbalay/` | the library: `kit.py`, `magic.py`, `spice.py`, `build.py`, `primitives/`, `gmid/` (gm/ID tables and lookup), `cells/` (the row placer `placer.py`, the CCCII(±) and the MO-CCCA), `checks/` (ring and centroid checks), `study/` (the Rx and K studies, and `coupling.py`, which sums the capacitance between two nets of an extracted netlist), `mc.py` (`make mc`) |
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, the locked specification, `pending`; `*_crossings.toml` run once outside CI (`signoff run signoff/cccii_crossings.toml`) |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
