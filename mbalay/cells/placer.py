@@ -84,6 +84,10 @@ class Unit:
 
 def context(unit, ground="VSSA", supply="VDDA"):
     """The well a finger goes in, as (kind, net)."""
+    kit.check_flavour(unit.flavour)
+    wrong = supply if unit.polarity == "n" else ground
+    if unit.bulk == wrong:
+        raise PlacementError(f"{unit.group}: a {unit.flavour} with bulk on {wrong} fits no well of this placer")
     if unit.polarity == "n" and unit.bulk == ground:
         return ("sub", ground)
     if unit.polarity == "p" and unit.bulk == supply:
@@ -95,8 +99,9 @@ def context(unit, ground="VSSA", supply="VDDA"):
 
 
 def split(unit, tallest=WIDEST):
-    """A finger wider than tallest as the fewest equal fingers that fit, each on the kit's size grid;
-    LVS merges them back into one device."""
+    """A finger wider than tallest as the fewest equal fingers that fit, each on the kit's size grid and
+    at least the flavour's least width; a width with no such division stays whole. LVS merges the
+    fingers back into one device."""
     if unit.w <= tallest:
         return [unit]
     hundredths = round(unit.w / kit.SIZE_GRID)
@@ -116,7 +121,7 @@ def arrange(units):
         return list(units)
     drains = list(dict.fromkeys(unit.drain for unit in units))
     counts = {drain: sum(unit.drain == drain for unit in units) for drain in drains}
-    first = {drain: next(unit for unit in units if unit.drain == drain) for drain in drains}
+    queues = {drain: [unit for unit in units if unit.drain == drain] for drain in drains}
 
     # half of every device's pairs on each side, the odd pairs and single fingers in the middle
     half = {drain: counts[drain] // 4 for drain in drains}
@@ -131,7 +136,7 @@ def arrange(units):
         placed[chosen] += 1
         side += [chosen, chosen]
     order = side + middle + side[::-1]
-    return [first[drain] for drain in order]
+    return [queues[drain].pop(0) for drain in order]
 
 
 def stacked(chains):
@@ -174,15 +179,33 @@ class Slot:
 def chain(units, dummies=True):
     """Orient each finger so that it shares diffusion with the one before wherever the nets allow, and put
     a dummy at each end."""
+    def fits(first, second):
+        return (first.l >= MIN_LENGTH and second.l >= MIN_LENGTH
+                and (first.flavour, first.w) == (second.flavour, second.w))
+
     slots = []
-    for unit in units:
-        a, b = unit.source, unit.drain
+    for index, unit in enumerate(units):
         previous = slots[-1] if slots else None
-        share = (previous is not None and unit.l >= MIN_LENGTH and previous.unit.l >= MIN_LENGTH
-                 and not previous.unit.dummy and (previous.unit.flavour, previous.unit.w) == (unit.flavour, unit.w))
-        if share and previous.right == b:
-            a, b = b, a
-        slots.append(Slot(unit, a, b, shared=share and previous.right == a))
+        if previous is not None and fits(previous.unit, unit) and previous.right in (unit.source, unit.drain):
+            left = previous.right
+            right = unit.drain if left == unit.source else unit.source
+            slots.append(Slot(unit, left, right, shared=True))
+            continue
+
+        # with no diffusion to share on the left, face the next finger or the end dummy
+        following = units[index + 1] if index + 1 < len(units) else None
+        if following is not None:
+            ahead = {following.source, following.drain} if fits(unit, following) else set()
+        else:
+            ahead = {unit.bulk} if dummies and unit.l >= MIN_LENGTH else set()
+        behind = {unit.bulk} if dummies and not slots and unit.l >= MIN_LENGTH else set()
+
+        def score(left, right):
+            return (right in ahead) + (left in behind)
+        left, right = unit.source, unit.drain
+        if score(right, left) > score(left, right):
+            left, right = right, left
+        slots.append(Slot(unit, left, right))
     if dummies and slots:
         for end in (0, -1):
             unit = slots[end].unit
@@ -233,8 +256,21 @@ class Row:
 def fold(units, parts):
     """Split a chain's fingers into parts in reading order; a palindrome then keeps a point-symmetric
     centroid over the rows."""
-    size = -(-len(units) // parts)
-    return [units[k:k + size] for k in range(0, len(units), size)]
+    parts = max(1, min(parts, len(units)))
+    sizes = [len(units) // parts] * parts
+
+    # lengthen pieces in pairs from both ends, and the middle one for an odd remainder
+    remainder = len(units) % parts
+    for k in range(remainder // 2):
+        sizes[k] += 1
+        sizes[parts - 1 - k] += 1
+    if remainder % 2:
+        sizes[parts // 2] += 1
+    pieces, start = [], 0
+    for size in sizes:
+        pieces.append(units[start:start + size])
+        start += size
+    return pieces
 
 
 class Placer:
@@ -312,19 +348,24 @@ class Placer:
     def plan(self, mags):
         """Search a target row width for each well context, one context at a time, and keep the plan of
         least area."""
+        missing = [name for name in self.reads() if name not in mags]
+        if missing:
+            raise MagicError(f"{self.name}: no geometry for device cell {', '.join(missing)}")
         self.geometry = {name: finger_geometry(mags[name]) for name in self.reads()}
+        errors = []
 
         def attempt(targets):
             try:
                 return Layout(self, dict(targets)).build()
-            except PlacementError:
+            except PlacementError as error:
+                errors.append(str(error))
                 return None
 
         starts = [layout for layout in (attempt({kind: target for kind in CONTEXTS}) for target in self.widths)
                   if layout]
         if not starts:
             raise PlacementError(f"{self.name}: no row width from {self.widths[0]} to {self.widths[-1]} um "
-                                 f"gives a plan")
+                                 f"gives a plan ({errors[-1]})")
 
         # descend one context at a time from each of the best few common widths
         best = None
