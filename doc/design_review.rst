@@ -42,7 +42,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - With only the loop devices in ``_lvt``, a ``pfet_01v8`` X-branch diode needs 0.87 V at 0.75 uA at ss, 85 C, 1.62 V, so the upper X device keeps 22 to 27 mV; Rx rises from 41 kOhm to as much as 93 kOhm and f0 drops to 91 to 129 kHz against the 150 kHz minimum. At ss, -40 C, 1.62 V the stack asks 0.18 V more than the supply and the integrator ends on a rail.
      - H
      - The X-branch mirror diodes, Z copies and VCM stages are ``_lvt`` as well; a 10/1 ``_lvt`` diode leaves 0.44 V (Rx 35 kOhm) at ss 85 C and 0.23 V (Rx 50 kOhm) at ss -40 C. A headroom rule applies at every corner and crossing: each device of the stack keeps Vds of at least 4 UT plus 50 mV, and X sources and sinks 2 IB within 60 mV (*mbalay architecture*, The CCCII(±)).
-     - The ``headroom`` row of ``signoff/cccii.toml`` (``cccii_headroom`` bench, codes 0, 8 and 15, X driven at 0 and +-2 IB, tt, ss and ff, on the extracted layout), which runs but is not met (-195 mV at ss code 0, pending row ``cccii:spec:headroom``), and the same row at the four crossings in ``signoff/cccii_crossings.toml`` (CCCII datasheet, Crossings).
+     - The ``headroom`` row of ``signoff/cccii.toml`` (``cccii_headroom`` bench, codes 0, 8 and 15, X driven at 0 and +-2 IB, tt, ss and ff, on the extracted layout), which runs but is not met (-196 mV at ss code 0 on the row layout, -195 mV on the first layout, pending row ``cccii:spec:headroom``), and the same row at the four crossings in ``signoff/cccii_crossings.toml`` (CCCII datasheet, Crossings).
      - open
    * - R2
      - The paper's Rx expression describes a different loop.
@@ -147,14 +147,14 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - A copy mirror sized for 1.5 % with 60 um2 devices and three copies has its pole at 1.26 MHz at code 8, 6.3 times f0, which is about 9 degrees at f0. The 10 kHz transfer still reads 0.9999, but the loop then puts Q near 1.9 to 2.4 and f0 near 244 kHz at tt, and the pole ratio is the same at every code.
      - H
      - A phase row for every copy at the f0 of its code, copies at low gm/ID with little node capacitance, copy sigma of 2 % from the Q budget, the nominal excess phase taken out in the Q code mapping (*mbalay architecture*, The CCCII(±) and Budgets).
-     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the extracted layout: not met (4.94 and 5.89 degrees at ss code 15, against 3.79 and 4.44 on the schematic; three layouts in the CCCII datasheet, pending). ``k_phase`` of ``signoff/mocca.toml`` is not met on the schematic either (3.44 degrees at ss code 15, 2.59 at tt code 8, pending); ``q_unity`` is not built.
+     - ``zcopy_phase`` and ``zcopy_phase_inv`` of ``signoff/cccii.toml`` on the extracted layout: not met (4.85 and 5.70 degrees at ss code 15 on the row layout, 4.94 and 5.89 on the first layout, against 3.79 and 4.44 on the schematic; six layouts in the CCCII datasheet, pending). ``k_phase`` of ``signoff/mocca.toml`` is not met on the schematic either (3.44 degrees at ss code 15, 2.59 at tt code 8, pending); ``q_unity`` is not built.
      - open
    * - C2
      - A flat 30 nS for each copy does not protect the ripple row.
      - At Q code 0 (K = 4), code 15 and 10 kHz, five copies at 1.5 nA each reach LP with gains of 4, 4, 1, 1 and 1, which is 16.5 nA against the 12.5 nA core budget.
      - M
      - At most 6 nS for each copy up to 360 kHz and 30 nS above, where the paths to LP fall off (*mbalay architecture*, Budgets).
-     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml`` on the extracted layout, not met (81.9 and 228 nS at ff code 15, against 42.2 and 42.1 nS on the schematic; three layouts in the CCCII datasheet, pending), and of ``signoff/mocca.toml`` on the schematic, not met (30.5 and 57.5 nS at ss code 15, each output at Q codes 0, 3 and 7, pending); the biquad ripple bench is not built.
+     - ``vdda_gm`` and ``vdda_gm_hf`` of ``signoff/cccii.toml`` on the extracted layout, not met (57.9 nS at ff and 155 nS at ss, code 15, on the row layout, 81.9 and 228 nS at ff on the first layout, against 42.2 and 42.1 nS on the schematic; six layouts in the CCCII datasheet, pending), and of ``signoff/mocca.toml`` on the schematic, not met (30.5 and 57.5 nS at ss code 15, each output at Q codes 0, 3 and 7, pending); the biquad ripple bench is not built.
      - open
    * - C3
      - The Rx window was wider than the f0 row allows.
@@ -182,21 +182,21 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - A Z- must source the NMOS half and sink the PMOS half, so its phase is the sum of two poles. A search of 60 sizes for each flavour at code 15, tt, found at best 3.9 degrees at 2.0 % against the 3 degree row, while a Z+ reached 1.3 degrees at 1.9 %.
      - H
      - The damping path takes its sign from a differential MO-CCCA input, so the one Z- left in the loop is CCCII2's -L into C1. Z- has its own row at 5 degrees, and the fold runs at 3 IB (*mbalay architecture*, The CCCII(±)).
-     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``: met on the schematic (4.44 degrees at ss code 15) but not on the extracted layout (5.89 degrees, pending); ``input_balance`` of ``signoff/mocca.toml`` is met on the schematic (0.9996 at ff code 8; a swapped input fails it).
+     - ``zcopy_phase_inv`` of ``signoff/cccii.toml``: met on the schematic (4.44 degrees at ss code 15) but not on the extracted layout (5.70 degrees on the row layout, 5.89 on the first, pending); ``input_balance`` of ``signoff/mocca.toml`` is met on the schematic (0.9996 at ff code 8; a swapped input fails it).
      - open
    * - C7
      - Body effect carried VDDA into F.
      - With the n-well of the PMOS common-gate device on VDDA, F moved by 0.14 of the ripple and every Z saw 15 to 44 nS from VDDA at code 15, against 6 nS.
      - H
-     - That device, and every PMOS whose drain or source is a signal node, sits in an n-well tied to its own source (*mbalay architecture*, The CCCII(±)). In the cell they are ``Pockets`` of pfet_01v8_lvt, bulk on source.
-     - ``vdda_gm`` of ``signoff/cccii.toml``, not met (81.9 nS at ff code 15 on the extracted layout, pending). The wells are drawn: ``cgp``, ``loopp``, ``pcasc`` and ``bcasc`` are ``Pockets`` of pfet_01v8_lvt with bulk on source, and LVS with device sizes passes on both cells.
+     - That device, and every PMOS whose drain or source is a signal node, sits in an n-well tied to its own source (*mbalay architecture*, The CCCII(±)). In the cell each is in an n-well island of its source net, drawn by the row placer.
+     - ``vdda_gm`` of ``signoff/cccii.toml``, not met (57.9 nS at ff code 15 on the extracted row layout, pending). The wells are drawn: ``cgp``, ``loopp``, ``pcasc`` and ``bcasc`` sit in n-well islands of their source nets with bulk on source, and LVS with device sizes passes on both cells.
      - open
    * - C8
      - The fold diodes had no room at ss and 85 C.
      - F must stay below about 1.27 V at 1.62 V, and an nfet_01v8 0.5/8 um diode needs 1.31 V at 2.5 uA. The 4 UT + 50 mV rule also ignored the saturation voltage of copies in strong inversion.
      - M
      - The fold diodes are sized at ss, 85 C and the largest half-current, and the headroom rule takes the larger of 4 UT + 50 mV and Vdsat + 50 mV (*mbalay architecture*, The CCCII(±)). ``sizing.diode_for_headroom`` sizes them so, against a gate voltage of 0.9 V at 3 IB.
-     - ``headroom`` of ``signoff/cccii.toml`` on the extracted layout, with Vdsat from the gm/ID tables at each corner and code; not met (-195 mV at ss code 0, pending).
+     - ``headroom`` of ``signoff/cccii.toml`` on the extracted layout, with Vdsat from the gm/ID tables at each corner and code; not met (-196 mV at ss code 0 on the row layout, pending).
      - open
    * - C9
      - The DC offset of the fold reaches the outputs.
@@ -230,16 +230,16 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Deep n-well on VDDA under the X and Y pockets.
      - Extraction gives 27.8 fF (X) and 29.3 fF (Y) from VDDA, and the biquad's LP ripple with the extracted CCCIIs is 18.3 nA at tt, code 15, Q code 7 against 12.5 nA. Magic extracts only an area coefficient there, while the kit's junction model gives 59 to 95 fF.
      - H
-     - Each deep n-well is tied to its own pocket's net, and a ``vdda_y`` row is run with Y held.
-     - ``vdda_y`` on the extracted cells and the biquad's ripple row; not built yet (the CCCII(±) drawn as rows).
+     - Each deep n-well is tied to its own pocket's net, and a ``vdda_y`` row is run with Y held. The row placer puts each source net's devices in one island whose deep n-well and pocket rings are both on that net (CCCII datasheet, Layout).
+     - The extracted row layout has 0.00 fF from VDDA to X and to Y in both cells (``python3 -m mbalay.study.coupling`` on the netlists of ``signoff run signoff/cccii.toml``, 2026-12-25), and ``vdda_y`` fell from 92.6 to 41.5 nS (``vdda_y_hf`` from 264 to 94.3 nS) at ss, code 15. Both rows are still unmet (pending rows ``cccii:spec:vdda_y`` and ``cccii:spec:vdda_y_hf``): the schematic alone gives 15.1 nS at ss, so an active path remains. The biquad's ripple row is not built yet.
      - open
    * - D5
      - The cells are 25 times their gate area.
      - The two CCCIIs are 30 341 and 28 995 um2 with 4 % of gate, so two cells alone take 59 000 of the block's 60 000 um2.
      - H
      - Cells drawn as rows grouped by well by the row placer, one pocket per source net, shared-diffusion fingers, routing over the rows and one outer ring. Area rows of 6 000 um2 (CCCII) and 6 500 um2 (MO-CCCA).
-     - The ``area`` rows of each cell and the block's area row; not built yet.
-     - open
+     - The ``area`` and ``area_cccii2`` rows of ``signoff/cccii.toml`` are met at 5 930 and 5 897 um2, with 18.7 and 18.6 % of gate (CCCII datasheet, Layout), DRC and LVS clean, every ring closed in ``make rings``. The MO-CCCA's area row comes with its layout, and the block's area row is not built yet.
+     - closed for the CCCII
    * - D6
      - K falls at low Q codes.
      - The diodes' current density follows IA1 and the output pairs' follows IA2, so K was 0.893 at ss, code 15, Q code 0 against 0.95.

@@ -1,12 +1,6 @@
 # Row placer
-#
-# Fingers of one flavour and width that sit next to each other share their source or drain diffusion.
-# A cell is a stack of rows of such chains, grouped by well: NMOS on VSSA, PMOS on VDDA in one n-well,
-# and every device whose bulk is its source in an island of that net (a p-well pocket in a deep n-well
-# on the same net for NMOS, an n-well for PMOS). Each terminal reaches a met2 track of its row, and
-# nets that leave a row meet on met1 columns of one channel at the left of the cell.
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import kit
 from ..magic import MagicError, Script, merge
@@ -29,9 +23,8 @@ TAP_GAP = 0.20          # lowest level to the tap strip
 ENDCAP = 0.20           # diffusion bottom to below the gate's poly end
 TAP_RISER = 0.20        # content edge to the riser of a tap strip
 TAP_ROOM = 0.30         # left of a chain, for the riser that ties its tap strip
-WIDEST = 4.00          # widest finger; wider devices are folded
+WIDEST = 4.00           # widest finger; wider devices are folded
 ISLAND_WIDEST = 12.0    # in a deep n-well island, where a tall finger saves a wide frame
-         # widest finger; wider devices are folded
 SEARCH_STARTS = 4       # common row widths from which the search descends
 MIN_LENGTH = 0.50       # fingers shorter than this never share diffusion, their gate heads would touch
 
@@ -218,7 +211,6 @@ def chain(units, dummies=True):
                                   and unit.l >= MIN_LENGTH))
 
     # diffusion starts
-    x = 0.0
     for index, slot in enumerate(slots):
         if index:
             previous = slots[index - 1]
@@ -250,7 +242,6 @@ class Segment:
 class Row:
     segments: list
     kind: str
-    levels: dict = field(default_factory=dict)
 
 
 def fold(units, parts):
@@ -425,6 +416,7 @@ class Layout:
 
     def build(self):
         found = self.placer.segments(self.targets)
+
         # first fit, widest item first; the chains of one group stay together unless the group was folded
         packed = []
         for kind in CONTEXTS:
@@ -538,7 +530,7 @@ class Layout:
 
     # rows
     def place_row(self, row):
-        """Finger x positions, levels and the content box of one row, with the diffusion bottom at y = 0."""
+        """Finger x positions and the content box of one row, with the diffusion bottom at y = 0."""
         x = 0.0
         for index, segment in enumerate(row.segments):
             if index:
@@ -561,7 +553,8 @@ class Layout:
 
     def terminals(self, row):
         """Each net's connection points in a row as (net, kind, x, reach, slot, side): kind "sd" for a
-        strip, with the highest level over the diffusion it can take, and "gate" for a gate run."""
+        strip, with the range of heights over the diffusion where a via can land on it, and "gate" for
+        a gate run."""
         points = []
         row.straps, row.runs = [], []
         for segment in row.segments:
