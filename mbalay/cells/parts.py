@@ -33,36 +33,33 @@ class PartsCell:
                          self.title())
         return "".join(part.netlist() + "\n" for part in parts.values()) + top.text()
 
-    def transistors(self):
-        """Every transistor but the dummies as (part, device, drain, source, flavour, w, l, gate), nets as the
-        cell sees them and inner nets as x<part>.<net>."""
-        found = []
+    def cards(self):
+        """Every transistor card of every part but the dummies, as (part, name, flavour, w, l, terminals,
+        mapping): terminals are the card's drain, gate, source and bulk, and mapping takes a part's port to
+        the cell's net."""
         nets = self.connections()
         for key, part in self.parts().items():
             mapping = dict(zip(part.ports, nets[key]))
             for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
                 if drain == gate == source == bulk:
                     continue
+                flavour = model.replace("sky130_fd_pr__", "")
+                yield key, name, flavour, float(w), float(l), (drain, gate, source, bulk), mapping
 
-                def outer(net):
-                    return mapping.get(net, f"x{key}.{net}")
-                found.append((key, name, outer(drain), outer(source), model.replace("sky130_fd_pr__", ""),
-                              float(w), float(l), outer(gate)))
+    def transistors(self):
+        """Every transistor but the dummies as (part, device, drain, source, flavour, w, l, gate), nets as the
+        cell sees them and inner nets as x<part>.<net>."""
+        found = []
+        for key, name, flavour, w, l, terminals, mapping in self.cards():
+            drain, gate, source, _ = (mapping.get(net, f"x{key}.{net}") for net in terminals)
+            found.append((key, name, drain, source, flavour, w, l, gate))
         return found
 
     def units(self):
         """Every finger but the dummies, in each part's own order, for the row placer; inner nets of a
         part are named <part>_<net>."""
-        found = []
-        nets = self.connections()
-        for key, part in self.parts().items():
-            mapping = dict(zip(part.ports, nets[key]))
-            for name, drain, gate, source, bulk, model, w, l in CARD.findall(part.netlist()):
-                if drain == gate == source == bulk:
-                    continue
-                outer = [mapping.get(net, f"{key}_{net}") for net in (drain, gate, source, bulk)]
-                found.append(Unit(key, model.replace("sky130_fd_pr__", ""), float(w), float(l), *outer))
-        return found
+        return [Unit(key, flavour, w, l, *(mapping.get(net, f"{key}_{net}") for net in terminals))
+                for key, _, flavour, w, l, terminals, mapping in self.cards()]
 
     def headroom_terms(self):
         """Every transistor but the diodes, with its Vdsat at each CI corner and code from the tables."""
