@@ -91,7 +91,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Thirty tt_mm samples (seeds 1 to 30) at code 8, with only the CCCIIs mismatched: loop 4/1 and copies 16/1 gave mean Q 0.943, sigma 0.074 and minimum 0.805; 8/2 and 25/2 gave a maximum of 1.172; copies of 16/4 and 50/4 doubled nominal Q through excess phase. A copy at gm/ID 22 with sigma(Vt) of 3.9 mV is off by about 9 %.
      - H
      - Only the loop devices run near gm/ID 20; copies and mirrors are sized for matching by area, each copy's sigma below 1.5 %, within the headroom rule; sigma(Q) budget of 4 % for both cells together (*mbalay architecture*, The CCCII(±)).
-     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: 1.17 % with 30 samples for ZP1 of CCCII1 at tt, code 8, on the extracted layout (1.16 % with 300 samples on the extracted layout, page Mismatch figures at 300 samples; 1.31 % with 30 and 1.33 % with 300 samples on the schematic), with every other copy printed by the bench; the biquad rows ``q_unity_mc`` are not built.
+     - The ``zcopy_mc`` row of ``signoff/cccii.toml``: 1.43 % with 30 samples for ZP1 of CCCII1 at tt, code 8, on the extracted row layout (1.23 % with 300 samples, page Mismatch figures at 300 samples; 1.17 and 1.16 % on the first layout; 1.31 % with 30 and 1.33 % with 300 samples on the schematic), with every other copy printed by the bench; the biquad rows ``q_unity_mc`` are not built.
      - open
    * - R9
      - Full scale overdrives the low codes, and class-A bias sags when cold.
@@ -175,7 +175,7 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Loop devices sized only for gm/ID 20 (nfet_01v8_lvt 1.2/1 um, pfet_01v8_lvt 10/1 um) give threshold sigmas of 5.9 and 3.4 mV and a sigma of Rx1/Rx2 near 14 %, so sigma(Q) and sigma(f0) near 7 %, and the 30-sample rows pass or fail by seed.
      - M
      - ``rx_match`` at most 4 %, with the loop devices sized by area as well (*mbalay architecture*, The CCCII(±)).
-     - ``rx_match`` of ``signoff/cccii.toml`` (CCCII1 against CCCII2 at code 8): 2.84 % with 30 samples and 3.55 % with 300 on the extracted layout (3.27 % and 3.71 % on the schematic). The first sizing gave 8.9 %, because the bias mirrors that feed the translinear loop were too small, and 4.37 % at 300 samples before their area was raised. ``q_unity_mc`` and ``f0_mid_mc`` are not built.
+     - ``rx_match`` of ``signoff/cccii.toml`` (CCCII1 against CCCII2 at code 8): 3.73 % with 30 samples and 3.42 % with 300 on the extracted row layout (2.84 and 3.55 % on the first layout, 3.27 % and 3.71 % on the schematic). With 300 samples the sigma sits 15 % under its row, so a 30-sample draw can fall over 4 % when an extraction changes the draw; one such draw gave 4.06 % (CCCII datasheet, What extraction moved). The first sizing gave 8.9 %, because the bias mirrors that feed the translinear loop were too small, and 4.37 % at 300 samples before their area was raised. ``q_unity_mc`` and ``f0_mid_mc`` are not built.
      - open (met in the cell; the biquad rows are not built)
    * - C6
      - A Z- passes two mirrors in each half.
