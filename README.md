@@ -17,7 +17,7 @@ On a fresh machine, from the project's root:
 `make test` fails when any test fails or any `signoff run` ends in FAIL or ERROR.
 It prints the wall time of each stage as it ends (`== time build: 32 s`) and the
 total at the end. On two cores (`taskset -c 0,1 .ci/run` on a fresh clone with
-an empty HOME) the whole run took 702 s (11.7 minutes) at commit 2abab56.
+an empty HOME) the whole run took 877 s (14.6 minutes) at commit 45f6e59.
 
 `make` creates a virtual environment in `.venv` inside the checkout and
 installs the package there in editable mode, so that every clone imports its
