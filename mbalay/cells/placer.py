@@ -285,17 +285,16 @@ class Placer:
 
     # device cells
     def kinds(self):
-        found = []
-        for unit in self.units:
-            if (unit.flavour, unit.w, unit.l) not in found:
-                found.append((unit.flavour, unit.w, unit.l))
-        return found
+        """Each distinct (flavour, w, l) of the fingers, in order."""
+        return list(dict.fromkeys((unit.flavour, unit.w, unit.l) for unit in self.units))
 
     def cell_of(self, unit):
-        return f"{self.name}_dev{self.kinds().index((unit.flavour, unit.w, unit.l))}"
+        if getattr(self, "_cells", None) is None:
+            self._cells = {kind: f"{self.name}_dev{k}" for k, kind in enumerate(self.kinds())}
+        return self._cells[(unit.flavour, unit.w, unit.l)]
 
     def devices(self):
-        return [finger_device(self.cell_of(Unit("", f, w, l, "", "", "", "")), f, w, l) for f, w, l in self.kinds()]
+        return [finger_device(f"{self.name}_dev{k}", *kind) for k, kind in enumerate(self.kinds())]
 
     def reads(self):
         return [f"{self.name}_dev{k}" for k in range(len(self.kinds()))]
@@ -619,8 +618,7 @@ class Layout:
             if reach is not None:
                 entry["reach"] = (max(entry["reach"][0], reach[0]), min(entry["reach"][1], reach[1]))
         row.nets = nets
-        row.over, row.tallest, row.pad_top = over, tallest, pad_top
-        row.local = {}
+        row.over, row.pad_top = over, pad_top
         row.assigned = {}
         occupied = {}
 
