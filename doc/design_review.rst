@@ -212,6 +212,13 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - VGP from a replica that holds F - X between 4 UT + 50 mV and about 0.25 V at every code, sized at ff and -40 C too.
      - ``headroom`` and ``zout_ratio`` at the crossings, the Rx study at code 0 and a start-up run of the biquad at ss, code 0; not built yet (CCCII(±) revision B).
      - open
+   * - D1a
+     - The conveyor inverts at ff, 85 C, low codes.
+     - F below X at codes 0 and 1: Y-to-X transconductance -2.65 and -1.32 uS at 1.62 V (schematic).
+     - H
+     - As D1.
+     - ``gy``; ``cccii_fold`` prints F - X and X - G.
+     - open
    * - D2
      - Excess phase of the copies lifts Q.
      - A biquad of the cells gave Q = 1.137 at the Q = 1 code with the schematic cells and 1.177 to 1.181 with the extracted CCCIIs, about 6 to 7 degrees of lag at f0. The extracted copies miss their rows (4.94 and 5.89 degrees).

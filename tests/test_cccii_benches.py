@@ -378,11 +378,63 @@ def test_code_sets_the_bias_of_zout_and_supply(tmp_path, code):
     assert one(figures, "idd_ua") == pytest.approx((10e-6 + bias(code)) * 1e6, rel=1e-5)
 
 
+# transconductance from Y, and the fold rooms
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_gy_by_hand(tmp_path, code):
+    _, figures = run("cccii_gy", tmp_path, params={"code": code})
+    conductance = bias(code) / 26.46e-3
+    assert one(figures, "gy_cccii1_us") == pytest.approx(conductance * 1e6, rel=1e-5)
+    assert one(figures, "rx_cccii1_kohm") == pytest.approx(1e-3 / conductance, rel=1e-5)
+    assert one(figures, "gy_rx_cccii2") == pytest.approx(1, rel=1e-5)
+
+
+@pytest.mark.parametrize("ky, passing", [(-0.001, False), (0.001, True)])
+def test_gy_either_side_of_zero(tmp_path, ky, passing):
+    _, figures = run("cccii_gy", tmp_path, {"mbalay_cccii2": {"ky": ky}})
+    assert one(figures, "gy_rx_cccii2") == pytest.approx(ky, rel=1e-4)
+    assert meets("gy", one(figures, "gy_us")) == passing
+
+
+@pytest.mark.parametrize("first, second", [(0.9, -0.5), (-0.5, 0.9)])
+def test_gy_takes_the_smaller_cell(tmp_path, first, second):
+    _, figures = run("cccii_gy", tmp_path, {"mbalay_cccii1": {"ky": first}, "mbalay_cccii2": {"ky": second}})
+    assert one(figures, "gy_us") == pytest.approx(-0.5 * bias(0) / 26.46e-3 * 1e6, rel=1e-5)
+
+
+def test_gy_reads_the_dc_current_into_x(tmp_path):
+    # an X that sits 1 IB Rx above Y sinks 1 IB
+    _, figures = run("cccii_gy", tmp_path, rename={"Vy yd 0 dc 0.75": "Vy yd 0 dc {0.75 - 26.46m}"})
+    assert one(figures, "x_dc_cccii1_ib") == pytest.approx(1, rel=1e-4)
+
+
+def test_fold_rooms_by_hand(tmp_path):
+    _, figures = run("cccii_fold", tmp_path, {"mbalay_cccii1": {"froom": 0.23}, "mbalay_cccii2": {"groom": 0.21}}, {"code": 8})
+    assert one(figures, "fold_f_cccii1_mv") == pytest.approx(230, abs=1e-3)
+    assert one(figures, "fold_f_cccii2_mv") == pytest.approx(250, abs=1e-3)
+    assert one(figures, "fold_g_cccii2_mv") == pytest.approx(210, abs=1e-3)
+    # 4 UT + 50 mV at 27 C
+    assert one(figures, "fold_margin_mv") == pytest.approx(200 - (4 * 8.617e-5 * 300.15 + 0.05) * 1000, abs=1e-3)
+    assert one(figures, "servo_m2_cccii1_ib") == pytest.approx(-2, rel=0.03)
+    assert one(figures, "servo_p2_cccii2_ib") == pytest.approx(2, rel=0.03)
+
+
+@pytest.mark.parametrize("froom, groom, least", [(0.15, 0.19, 150), (0.19, 0.15, 150)])
+def test_fold_margin_takes_the_lesser_node(tmp_path, froom, groom, least):
+    _, figures = run("cccii_fold", tmp_path, {"mbalay_cccii2": {"froom": froom, "groom": groom}})
+    assert one(figures, "fold_margin_mv") == pytest.approx(least - (4 * 8.617e-5 * 300.15 + 0.05) * 1000, abs=1e-3)
+
+
+def test_fold_without_a_cell_gives_no_figure(tmp_path):
+    result, figures = run("cccii_fold", tmp_path, rename={" mbalay_cccii2\n": " nokit_cccii\n"})
+    assert not passes(result, figures, "fold_margin_mv", "headroom")
+
+
 # broken circuits
 
 FIGURES = {"cccii_headroom": [("headroom_mv", "headroom")], "cccii_rx": [("rx_span", "rx_span"), ("rx_mid_kohm", "rx_mid_tt"), ("rx_match_pct", "rx_match")],
            "cccii_copies": [("transfer", "transfer"), ("zcopy_phase_deg", "zcopy_phase"), ("zcopy_phase_inv_deg", "zcopy_phase_inv"), ("zcopy_mc_pct", "zcopy_mc")],
-           "cccii_zout": [("zout_ratio", "zout_ratio")], "cccii_supply": [("vdda_gm_ns", "vdda_gm"), ("vdda_gm_hf_ns", "vdda_gm_hf"), ("vdda_y_ns", "vdda_y"),
+           "cccii_zout": [("zout_ratio", "zout_ratio")], "cccii_gy": [("gy_us", "gy")], "cccii_supply": [("vdda_gm_ns", "vdda_gm"), ("vdda_gm_hf_ns", "vdda_gm_hf"), ("vdda_y_ns", "vdda_y"),
                             ("vdda_y_hf_ns", "vdda_y_hf"), ("idd_ua", "idd")]}
 
 
