@@ -337,7 +337,7 @@ def test_every_instance_is_defined(netlists, name):
 def test_unknown_instance_is_found(netlists):
     models = kit_subcircuits()
     text = netlists["mbalay_cccii1"]
-    assert undefined_cells(text.replace("mbalay_cccii1_stack\n", "nokit_stack\n"), models) != []
+    assert undefined_cells(text.replace("mbalay_cccii1_amp\n", "nokit_amp\n"), models) != []
     assert undefined_cells(text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_09v9 "), models) != []
 
 

@@ -6,7 +6,7 @@ from ..primitives import CascodeMirror, Mirror, Pockets
 from ..primitives.diodes import Diodes
 from ..magic import Script
 from . import headroom, sizing
-from .parts import PartsCell
+from .parts import PartsCell, Transistor
 from .placer import Placer
 
 # codes 0, 8 and 15 of the f0 DAC at 27 C
@@ -28,18 +28,22 @@ class Target:
     cascode_gm_id: float = 16.0
     cascode_gm_id_p: float = 12.0
     gate_gm_id: float = 16.0
+    # The common-gate device at G takes its gate from BN, so X - G is its Vgs less that of the X-side NMOS
+    # output: an nfet_01v8 against an nfet_01v8_lvt, whose threshold difference holds over corners.
+    cg_n: tuple = (2.0, 1.0)
+    # F is regulated: a follower of X (nfet_01v8_lvt) and an amplifier (nfet_01v8, gate on F) share a
+    # source, so F sits above X by the amplifier's Vgs less the follower's.
+    follower: tuple = (2.0, 1.0)
+    amplifier: tuple = (0.42, 2.0)
     bias_gm_id_p: float = 12.0
     bias_gm_id_n: float = 14.0
     bias_area_p: float = 16.0
     bias_area_n: float = 8.0
-    fold_room: float = 0.2
-    g_node: float = 0.38
-    body: float = 0.08
     bias_cascode_length: float = 2.0
     copy_cascode_length: float = 1.0
     copy_room: float = 0.05
     cascode_gm_id_b: float = 14.0
-    low_room: float = 0.03
+    low_room: float = 0.06
     diode_vgs: float = 0.9
 
 
@@ -118,18 +122,11 @@ class Cccii(PartsCell):
         vcp = cascode_p.vgs + max(floor, copy_p.vdsat + 0.05) + t.copy_room
         sizes["diode_vcp"] = sizing.widened("pfet_01v8_lvt", *sizing.matched_vgs("pfet_01v8_lvt", unit, vcp, 0.5))
 
-        # common-gate devices: F a fixed room above the N copy input, and G below a second diode stacked on VGP
-        lower = sizing.operating("nfet_01v8", *sizes["copy_n"], fold_current)
+        # common-gate devices, and the follower and amplifier that hold F above X
         sizes["cg_p"] = sizing.for_gm_id("pfet_01v8_lvt", fold_current, t.gate_gm_id, 1.0)
-        sizes["cg_n"] = sizing.for_gm_id("nfet_01v8", fold_current, t.gate_gm_id, 1.0)
-        vsg_cgp = sizing.operating("pfet_01v8_lvt", *sizes["cg_p"], fold_current).vgs
-        vgs_cgn = sizing.operating("nfet_01v8", *sizes["cg_n"], fold_current).vgs
-        vgp = lower.vgs + t.fold_room - vsg_cgp
-        vgn = t.g_node + vgs_cgn
-        self.bias_voltages = {"VGP": vgp, "VGN": vgn, "F": lower.vgs + t.fold_room, "G": t.g_node}
-        sizes["diode_vgp"] = sizing.widened("nfet_01v8", *sizing.matched_vgs("nfet_01v8", unit, vgp, 0.5))
-        sizes["diode_vgn"] = sizing.widened("nfet_01v8_lvt",
-                                            *sizing.matched_vgs("nfet_01v8_lvt", unit, vgn - vgp - t.body, 0.5))
+        sizes["cg_n"] = t.cg_n
+        sizes["follower"] = t.follower
+        sizes["amplifier"] = t.amplifier
         self._sizes = sizes
         return sizes
 
@@ -155,10 +152,10 @@ class Cccii(PartsCell):
             "pm": Mirror(f"{name}_pm", "pfet_01v8_lvt", *s["bias_p"], ratios=(2, 2 * t.fold, 2, 2, 1, 1)),
             "nv": Mirror(f"{name}_nv", "nfet_01v8", *s["bias_n"], ratios=(1, 1)),
             "plow": Diodes(f"{name}_plow", "pfet_01v8_lvt", {"VCL": (*s["diode_vcl"], 1)}),
-            "nm": Mirror(f"{name}_nm", "nfet_01v8", *s["bias_n"], ratios=(2, 2 * t.fold, 2, 1)),
+            "nm": Mirror(f"{name}_nm", "nfet_01v8", *s["bias_n"], ratios=(2, 2 * t.fold, 2, 1, 2)),
             "pcp": Diodes(f"{name}_pcp", "pfet_01v8_lvt", {"VCP": (*s["diode_vcp"], 1)}),
-            "diodes": Diodes(f"{name}_diodes", "nfet_01v8", {"VGP": (*s["diode_vgp"], 1)}),
-            "stack": Diodes(f"{name}_stack", "nfet_01v8_lvt", {"VGN": (*s["diode_vgn"], 1)}),
+            "fol": Transistor(f"{name}_fol", "nfet_01v8_lvt", *s["follower"]),
+            "amp": Transistor(f"{name}_amp", "nfet_01v8", *s["amplifier"]),
         }
         if self.zn:
             parts["d3"] = Mirror(f"{name}_d3", "pfet_01v8_lvt", *s["finger_p"], ratios=(1,) * (1 + self.zn), tied=False)
@@ -176,7 +173,7 @@ class Cccii(PartsCell):
         t = self.target
         if group == "bias":
             devices = [("F", "VCL", "I0M")] * max(1, t.fold - 1)
-            devices += [("NMIN", "VCL", "NMM"), ("VGN", "VCL", "VGM"), ("BN", "VCL", "BNM")]
+            devices += [("NMIN", "VCL", "NMM"), ("BN", "VCL", "BNM")]
             return devices
         devices = [("IN2", "VCP", "D2R")]
         devices += [(f"ZP{k}", "VCP", f"D2O{k}") for k in range(1, self.zp + 1)]
@@ -205,17 +202,17 @@ class Cccii(PartsCell):
         nets = {
             "loopn": ["BN", "BN", "Y", "F", "BN", "X", "VDDA", "VSSA"],
             "loopp": ["A", "A", "Y", "G", "A", "X", "VSSA"],
-            "cgn": ["IN2", "VGN", "G", "VDDA", "VSSA"],
+            "cgn": ["IN2", "BN", "G", "VDDA", "VSSA"],
             "cgp": ["IN1", "VGP", "F", "VSSA"],
             "d1": ["IN1"] + outs_n + ["IN1", "VSSA", "VSSA"],
             "d2": ["IN2", "D2R"] + outs_p + ["VDDA", "VDDA"],
-            "pm": ["IB", "I0M", "NMM", "BNM", "VGM", "NVIN", "VDDA", "VDDA"],
+            "pm": ["IB", "I0M", "NMM", "BNM", "VGP", "NVIN", "VDDA", "VDDA"],
             "nv": ["NVIN", "VCL", "VSSA", "VSSA"],
             "plow": ["VCL", "VDDA", "VDDA"],
-            "nm": ["NMIN", "G", "A", "VCP", "VSSA", "VSSA"],
+            "nm": ["NMIN", "G", "A", "VCP", "S", "VSSA", "VSSA"],
             "pcp": ["VCP", "VDDA", "VDDA"],
-            "diodes": ["VGP", "VSSA", "VSSA"],
-            "stack": ["VGN", "VGP", "VSSA"],
+            "fol": ["VDDA", "X", "S", "VSSA"],
+            "amp": ["VGP", "F", "S", "VSSA"],
         }
         for key, group in (("pcasc", "copy"), ("bcasc", "bias")):
             seen, pins = set(), []
@@ -244,8 +241,8 @@ class Cccii(PartsCell):
         if key in ("loopn", "loopp"):
             return 0.5
         if key == "bcasc":
-            return {"F": fold / max(1, fold - 1), "VGN": 0.5}.get(drain, 1)
-        if key in ("nv", "diodes", "stack", "pcp", "plow"):
+            return {"F": fold / max(1, fold - 1)}.get(drain, 1)
+        if key in ("nv", "fol", "amp", "pcp", "plow"):
             return 0.5
         if key == "pcasc":
             return fold - 1
@@ -273,7 +270,7 @@ class Cccii(PartsCell):
 
     def loud_nets(self):
         """Bias and PMOS mirror nets, which follow VDDA."""
-        nets = {"I0M", "NMM", "BNM", "VGM", "NVIN", "VCL", "VCP", "IN2", "IN3", "D2R", "D3R"}
+        nets = {"I0M", "NMM", "BNM", "NVIN", "VCL", "VCP", "IN2", "IN3", "D2R", "D3R"}
         nets |= {f"D2O{k}" for k in range(1, self.zp + 2)} | {f"D3O{k}" for k in range(1, self.zn + 1)}
         return nets
 

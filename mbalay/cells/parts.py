@@ -1,12 +1,29 @@
 # Cells built from primitive parts
 import re
+from dataclasses import dataclass
 
 from .. import kit
-from ..spice import Instance, Subcircuit
+from ..spice import Instance, Mosfet, Subcircuit
 from . import headroom, sizing
 from .placer import Unit
 
 CARD = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) w=(\S+) l=(\S+)", re.M)
+
+
+@dataclass
+class Transistor:
+    """One transistor as a part of a cell that the row placer draws: ports D, G, S and B."""
+
+    name: str
+    flavour: str
+    w: float
+    l: float
+
+    ports = ["D", "G", "S", "B"]
+
+    def netlist(self):
+        card = Mosfet("M1", self.flavour, "D", "G", "S", "B", self.w, self.l)
+        return Subcircuit(self.name, self.ports, [card], f"{self.name}: one {self.flavour}").text()
 
 
 class PartsCell:
