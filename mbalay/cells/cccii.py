@@ -35,7 +35,7 @@ class Target:
     # source, so F sits above X by the amplifier's Vgs less the follower's.
     follower: tuple = (2.0, 1.0)
     amplifier: tuple = (0.42, 2.0)
-    bias_gm_id_p: float = 12.0
+    bias_gm_id_p: float = 10.0
     bias_gm_id_n: float = 14.0
     bias_area_p: float = 16.0
     bias_area_n: float = 8.0
@@ -113,7 +113,8 @@ class Cccii(PartsCell):
         sizes["bias_n"] = sizing.for_area("nfet_01v8", unit, t.bias_gm_id_n, t.bias_area_n)
         sizes["cascode_b"] = sizing.for_gm_id("pfet_01v8_lvt", ib, t.cascode_gm_id_b, t.bias_cascode_length)
         cascode_bias = sizing.operating("pfet_01v8_lvt", *sizes["cascode_b"], ib)
-        vcl = cascode_bias.vgs + floor + t.low_room
+        mirror_p = sizing.operating("pfet_01v8_lvt", *sizes["bias_p"], unit)
+        vcl = cascode_bias.vgs + max(floor, mirror_p.vdsat + 0.05) + t.low_room
         sizes["diode_vcl"] = sizing.widened("pfet_01v8_lvt", *sizing.matched_vgs("pfet_01v8_lvt", unit, vcl, 0.5))
 
         # copy cascode bias: VCP leaves the P copies their saturation voltage and some room
