@@ -33,8 +33,8 @@ class Target:
     cg_n: tuple = (2.0, 1.0)
     # F is regulated: a follower of X (nfet_01v8_lvt) and an amplifier (nfet_01v8, gate on F) share a
     # source, so F sits above X by the amplifier's Vgs less the follower's.
-    follower: tuple = (2.0, 1.0)
-    amplifier: tuple = (0.42, 2.0)
+    follower: tuple = (4.0, 1.0)
+    amplifier: tuple = (0.84, 2.0)
     bias_gm_id_p: float = 10.0
     bias_gm_id_n: float = 14.0
     bias_area_p: float = 16.0
@@ -150,10 +150,10 @@ class Cccii(PartsCell):
             "d2": Mirror(f"{name}_d2", "pfet_01v8_lvt", *s["finger_p"], ratios=(1,) * (1 + copies), tied=False),
             "pcasc": Pockets(f"{name}_pcasc", "pfet_01v8_lvt", *s["cascode_p"], pattern=self.cascode_pattern("copy")),
             "bcasc": Pockets(f"{name}_bcasc", "pfet_01v8_lvt", *s["cascode_b"], pattern=self.cascode_pattern("bias")),
-            "pm": Mirror(f"{name}_pm", "pfet_01v8_lvt", *s["bias_p"], ratios=(2, 2 * t.fold, 2, 2, 1, 1)),
-            "nv": Mirror(f"{name}_nv", "nfet_01v8", *s["bias_n"], ratios=(1, 1)),
+            "pm": Mirror(f"{name}_pm", "pfet_01v8_lvt", *s["bias_p"], ratios=(2, 2 * t.fold, 2, 2, 2, 2)),
+            "nv": Mirror(f"{name}_nv", "nfet_01v8", *s["bias_n"], ratios=(2, 1)),
             "plow": Diodes(f"{name}_plow", "pfet_01v8_lvt", {"VCL": (*s["diode_vcl"], 1)}),
-            "nm": Mirror(f"{name}_nm", "nfet_01v8", *s["bias_n"], ratios=(2, 2 * t.fold, 2, 1, 2)),
+            "nm": Mirror(f"{name}_nm", "nfet_01v8", *s["bias_n"], ratios=(2, 2 * t.fold, 2, 1, 4)),
             "pcp": Diodes(f"{name}_pcp", "pfet_01v8_lvt", {"VCP": (*s["diode_vcp"], 1)}),
             "fol": Transistor(f"{name}_fol", "nfet_01v8_lvt", *s["follower"]),
             "amp": Transistor(f"{name}_amp", "nfet_01v8", *s["amplifier"]),
@@ -243,7 +243,9 @@ class Cccii(PartsCell):
             return 0.5
         if key == "bcasc":
             return {"F": fold / max(1, fold - 1)}.get(drain, 1)
-        if key in ("nv", "fol", "amp", "pcp", "plow"):
+        if key in ("amp", "fol"):
+            return 1
+        if key in ("nv", "pcp", "plow"):
             return 0.5
         if key == "pcasc":
             return fold - 1
