@@ -209,8 +209,8 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - The fold room scales with IB.
      - VGP came from a diode on a share of IB, so F - X was 28 mV at tt and -5 mV at ss at code 0. The X-side NMOS left saturation, the Rx law missed by 14 % (tt) and 69 % (ss), the Z- output resistance fell to 34.6 Rx at ff, 85 C, 1.62 V, and a biquad of the cells latched at ss, code 0.
      - H
-     - VGP from a replica that holds F - X between 4 UT + 50 mV and about 0.25 V at every code, sized at ff and -40 C too.
-     - ``headroom`` and ``zout_ratio`` at the crossings, the Rx study at code 0 and a start-up run of the biquad at ss, code 0; not built yet (CCCII(±) revision B).
+     - F is regulated above X: a follower of X (nfet_01v8_lvt) and an amplifier on F (nfet_01v8) share a source and drive VGP, so F - X is the difference of the two flavours' Vgs; the common-gate device at G takes its gate from BN. On the extracted cells F - X is 0.22 to 0.27 V and X - G 0.18 to 0.21 V at tt over codes 0 to 15 and Ix = -2, 0 and +2 IB (``cccii_fold``, 2026-12-25; the datasheet's Crossings gives every corner).
+     - ``cccii_fold`` and ``gy`` at every corner and crossing, ``zout_ratio`` (1 145 to 1 213 at tt, ss and ff); ``headroom`` still misses at the NMOS copy mirrors and under E1; the Rx study at code 0 and a start-up run of the biquad at ss, code 0 are not run yet.
      - open
    * - D1a
      - The conveyor inverts at ff, 85 C, low codes.

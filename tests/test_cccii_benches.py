@@ -415,14 +415,25 @@ def test_fold_rooms_by_hand(tmp_path):
     assert one(figures, "fold_g_cccii2_mv") == pytest.approx(210, abs=1e-3)
     # 4 UT + 50 mV at 27 C
     assert one(figures, "fold_margin_mv") == pytest.approx(200 - (4 * 8.617e-5 * 300.15 + 0.05) * 1000, abs=1e-3)
-    assert one(figures, "servo_m2_cccii1_ib") == pytest.approx(-2, rel=0.03)
-    assert one(figures, "servo_p2_cccii2_ib") == pytest.approx(2, rel=0.03)
 
 
 @pytest.mark.parametrize("froom, groom, least", [(0.15, 0.19, 150), (0.19, 0.15, 150)])
 def test_fold_margin_takes_the_lesser_node(tmp_path, froom, groom, least):
     _, figures = run("cccii_fold", tmp_path, {"mbalay_cccii2": {"froom": froom, "groom": groom}})
     assert one(figures, "fold_margin_mv") == pytest.approx(least - (4 * 8.617e-5 * 300.15 + 0.05) * 1000, abs=1e-3)
+
+
+def test_fold_reads_the_nodes_where_the_x_current_is_two_ib(tmp_path):
+    # a stand-in whose X takes 1 / 2 of the Y swing needs twice the excursion of Y to reach 2 IB
+    _, figures = run("cccii_fold", tmp_path, {"mbalay_cccii1": {"ky": 0.5}})
+    assert one(figures, "f1m") == pytest.approx(1.0, abs=1e-4)
+    assert one(figures, "f10") == pytest.approx(1.0, abs=1e-4)
+
+
+def test_fold_out_of_reach_of_two_ib_gives_no_figure(tmp_path):
+    # a Y swing of 0.3 V cannot drive 2 IB through a stand-in whose X takes 1 / 20 of it
+    result, figures = run("cccii_fold", tmp_path, {"mbalay_cccii2": {"ky": 0.05}})
+    assert not passes(result, figures, "fold_margin_mv", "headroom")
 
 
 def test_fold_without_a_cell_gives_no_figure(tmp_path):
