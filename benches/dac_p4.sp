@@ -1,4 +1,4 @@
-* 4-bit PMOS mirror DAC fed from the NMOS DAC at code 1, DNL over all 16 codes
+* 4-bit PMOS mirror DAC fed from the NMOS DAC at code 1, DNL and span over all 16 codes
 
 .param unit = 70n
 .csparam high = {vdd}
@@ -7,7 +7,10 @@ Vdd vdd 0 {vdd}
 Iref vdd in dc {2 * unit}
 Vc vc 0 0.75
 Vhigh high 0 {vdd}
-Xf0 in qin high 0 0 0 0 high high high vc 0 0 mbalay_dac_n4
+Xf0 in qsink high 0 0 0 0 high high high vc 0 0 mbalay_dac_n4
+
+* reference current into the PMOS DAC
+Vref qin qsink 0
 
 * PMOS DAC, output held at 0.9 V
 Vcp vcp 0 {vdd - 1.1}
@@ -28,6 +31,7 @@ Vbar3 d3b 0 {vdd}
 .control
 * one operating point a code
 let iout = vector(16)
+let iref = vector(16)
 let code = 0
 while code < 16
   let rest = code
@@ -40,6 +44,7 @@ while code < 16
   end
   op
   let const.iout[const.code] = i(vout)
+  let const.iref[const.code] = i(vref)
   destroy
   let code = code + 1
 end
@@ -56,5 +61,12 @@ echo "dnl_lsb = $&dnl_lsb"
 echo "lsb_na = $&lsb_na"
 echo "zero_na = $&zero_na"
 echo "full_na = $&full_na"
+
+* step from code 0 to code 15 against 15 LSB of the reference, which is two units
+let ref_lsb = mean(iref) / 2
+let span = (iout[15] - iout[0]) / (15 * ref_lsb)
+let ref_na = mean(iref) * 1e9
+echo "span = $&span"
+echo "ref_na = $&ref_na"
 .endc
 .end

@@ -84,6 +84,31 @@ def test_pmos_dac_dnl_by_hand(tmp_path, err):
     assert figures["zero_na"] == pytest.approx(70, abs=1e-3)
 
 
+@pytest.mark.parametrize("err, ref, span", [
+    (0.0, "70n", 1.0), (0.6, "70n", 15.6 / 15), (-0.6, "70n", 14.4 / 15),
+    (-0.44, "70n", 14.56 / 15), (-0.46, "70n", 14.54 / 15), (0.0, "75n", 70 / 75),
+])
+def test_pmos_dac_span_against_its_reference(tmp_path, err, ref, span):
+    # the NMOS stand-in gives exactly two of its LSBs with gout = 0
+    _, figures = run("dac_p4", tmp_path, {"Xdut": {"err": err}, "Xf0": {"lsb": ref, "gout": 0}})
+    assert figures["ref_na"] == pytest.approx(2e9 * float(ref[:-1]) * 1e-9, abs=1e-3)
+    assert figures["span"] == pytest.approx(span, abs=1e-6)
+    assert (0.97 <= figures["span"] <= 1.03) == (abs(span - 1) <= 0.03)
+
+
+def test_pmos_dac_with_dead_bits_gives_a_small_span(tmp_path):
+    # units of 1 nA against a 70 nA reference LSB, as when the pass devices stay off
+    _, figures = run("dac_p4", tmp_path, {"Xdut": {"lsb": "1n"}, "Xf0": {"gout": 0}})
+    assert figures["span"] == pytest.approx(1 / 70, abs=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pmos_dac_without_its_reference_gives_no_span(tmp_path):
+    result, figures = run("dac_p4", tmp_path, edits={"Vref qin qsink 0": "Vref qin open 0"})
+    print(result.stdout[-300:])
+    assert not math.isfinite(figures.get("span", math.nan))
+
+
 def test_dead_dac_gives_no_finite_figure(tmp_path):
     result, figures = run("dac", tmp_path, {"Xdut": {"lsb": 0}})
     print(result.stdout[-300:])
