@@ -16,7 +16,7 @@ Vref qin qsink 0
 Vcp vcp 0 {vdd - 1.1}
 Vout out hold 0
 Vterm hold 0 0.9
-Xdut qin out d0 d1 d2 d3 d0b d1b d2b d3b vcp vdd vdd mbalay_dac_p4
+Xdut qin out d0 d1 d2 d3 d0b d1b d2b d3b vcp vdd vdd 0 mbalay_dac_p4
 
 * code bits and their complements, set for each code by the control loop
 Vbit0 d0 0 0

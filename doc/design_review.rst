@@ -121,6 +121,13 @@ figure but keeps it within its window. The S rows are graded on the same scale.
      - Proposed: run every non-stretch row of each block's limits and the derived cell rows at all four crossings on the extracted block before release 3 (*mbalay architecture*, Studies).
      - The crossings study, by the rule in *Biquad benches and studies* (Crossings); pending row ``study:crossings``.
      - open
+   * - S1a
+     - The PMOS DAC's bits do not switch when slow and cold.
+     - Span 0.0099 of 15 LSB at ss, -40 C, 1.62 V: PMOS pass devices cannot pass IN at 0.55 V.
+     - M
+     - An NMOS pass device beside each PMOS one.
+     - ``dac_p4_span`` in ``primitives_crossings``.
+     - closed
    * - S2
      - The aggressor has no stated strength, so a feeble one passes.
      - The only check on the aggressor is a non-zero ``aggressor_pct``. A hundred small inverters of 2 fF each at 1.8 V and 10 MHz draw 3.6 uA on average, under 1 uV across the 0.2 Ohm bond wire: non-zero, so ``ripple`` passes whatever the ground, substrate and ring design, while a busy microcontroller draws about a thousand times more.

@@ -237,6 +237,14 @@ The reference has its own cascode, and IN is the drain of that cascode. The
 switch row sits between the two unit rows. Set the sizes with ``switch_w``,
 ``switch_l``, ``cascode_w`` and ``cascode_l``.
 
+In a PMOS DAC, IN sits one source-gate voltage below VDD, which is 0.55 V at
+ss, -40 C and 1.62 V. A PMOS pass device with its bulk on VDD cannot pass so
+low a voltage, so each bit of a PMOS DAC also has an NMOS pass device (gate
+on Dk, bulk on VSS) in parallel with the PMOS one. The NMOS pass devices
+take a row of their own above the upper cascode row. The PMOS device passes
+IN where IN is high (fast, hot, 1.98 V), and the NMOS device where it is
+low.
+
 The unit order within a row spreads each device evenly along it, so a
 device is not centred in one row on its own. The upper unit row is the lower
 one reversed, which puts each device's fingers in mirrored positions, and so
@@ -275,7 +283,8 @@ D0 to D3                code bits, high to switch a bit on
 D0B to D3B              their complements
 VC                      cascode gate bias
 S                       unit sources
-B                       bulk of every row
+B                       bulk of every unit, cascode and switch row
+VSS                     bulk of the NMOS pass devices (PMOS DAC only)
 ======================= ====================================================
 
 Both polarities take the same code: a bit is on while Dk is high and DkB is
@@ -289,10 +298,23 @@ DNL of 0.015 LSB. The benches use VC = 0.75 V, which keeps every unit drain
 at 0.169 V or more at tt, ss and ff (schematic operating points of the
 ``dac`` bench), above the 4 UT + 50 mV that the headroom rule asks.
 
+The DAC rows on the extracted layouts, with a 70 nA LSB, are below (``signoff
+run signoff/primitives_crossings.toml``, 2026-12-25). The worst of the four
+crossings is at ss, -40 C, 1.62 V for every row.
+
+=============== ===== ======= ======= ======= ===============
+Row             Unit  tt      ss      ff      Worst crossing
+=============== ===== ======= ======= ======= ===============
+``dac_dnl``     LSB   0.013   0.012   0.015   0.018
+``dac_p4_dnl``  LSB   0.007   0.005   0.031   0.085
+``dac_p4_span`` A/A   0.999   0.999   0.998   0.994
+=============== ===== ======= ======= ======= ===============
+
 The weights must be 1, 2, 4 and so on. A weight list that is not binary, an
 empty list, or a reference, output or dummy count below one stops the build.
 The 4-bit test DAC with one output is 3 755 um2 and with three outputs
-10 371 um2, most of it met2 tracks and their joins.
+10 371 um2, most of it met2 tracks and their joins. The PMOS test DAC, with
+its row of NMOS pass devices, is 4 694 um2.
 
 MiM capacitor array
 -------------------

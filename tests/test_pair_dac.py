@@ -151,16 +151,29 @@ def test_dac_fingers_follow_the_weights():
 
 
 def test_dac_switches_pass_in_or_hold_the_gates():
-    for flavour, on, off in (("nfet_01v8", "D2", "D2B"), ("pfet_01v8", "D2B", "D2")):
+    print("checking the pass and hold devices of bit 2 in both flavours")
+    nmos = [["G2", "D2", "IN", "B", "sky130_fd_pr__nfet_01v8"], ["G2", "D2B", "S", "B", "sky130_fd_pr__nfet_01v8"]]
+    pmos = [["G2", "D2B", "IN", "B", "sky130_fd_pr__pfet_01v8"], ["G2", "D2", "S", "B", "sky130_fd_pr__pfet_01v8"],
+            ["G2", "D2", "IN", "VSS", "sky130_fd_pr__nfet_01v8"]]
+    for flavour, expected in (("nfet_01v8", nmos), ("pfet_01v8", pmos)):
         found = cards(Dac("dac", flavour=flavour).check().netlist())
-        switches = [card[1:4] for card in found if card[1] == "G2"]
-        assert sorted(switches) == sorted([["G2", on, "IN"], ["G2", off, "S"]]), flavour
+        switches = [card[1:6] for card in found if card[1] == "G2"]
+        assert sorted(switches) == sorted(expected), flavour
+
+
+def test_pmos_dac_nmos_passes_sit_in_their_own_row():
+    rows = Dac("dac", flavour="pfet_01v8").check().rows()
+    assert [row.flavour for row in rows] == ["pfet_01v8"] * 5 + ["nfet_01v8"]
+    assert rows[-1].bulk == "VSS"
+    assert [(finger.gate, finger.source, finger.drain) for finger in rows[-1].fingers if not finger.dummy] == [
+        (f"D{bit}", "IN", f"G{bit}") for bit in range(4)]
+    assert all(row.flavour == "nfet_01v8" for row in Dac("dac").check().rows())
 
 
 def test_dac_ports():
     ports = ["IN", "OUT", "D0", "D1", "D2", "D3", "D0B", "D1B", "D2B", "D3B", "VC", "S", "B"]
     assert Dac("dac").ports == ports
-    assert Dac("dac", flavour="pfet_01v8").ports == ports
+    assert Dac("dac", flavour="pfet_01v8").ports == ports + ["VSS"]
     assert Dac("dac", outputs=3).ports[1:4] == ["OUT1", "OUT2", "OUT3"]
 
 

@@ -24,7 +24,9 @@ class Dac(RowCell):
     Every weight is drawn as fingers split equally over two unit rows, the upper row the lower one
     reversed, so all devices share the array's centre in both directions. The reference takes
     `reference` fingers in each unit row. A bit's gates are passed IN while it is on and held at S
-    while it is off, so the units of one output share their cascodes."""
+    while it is off, so the units of one output share their cascodes. A PMOS DAC passes IN through
+    an NMOS device as well, in a row of its own on VSS, because its IN can sit below a PMOS pass
+    device's threshold."""
 
     name: str
     flavour: str = "nfet_01v8"
@@ -69,7 +71,8 @@ class Dac(RowCell):
 
     @property
     def ports(self):
-        return ["IN"] + self.outs + self.bits + [f"{bit}B" for bit in self.bits] + ["VC", "S", "B"]
+        ports = ["IN"] + self.outs + self.bits + [f"{bit}B" for bit in self.bits] + ["VC", "S", "B"]
+        return ports + ["VSS"] if self.polarity == "p" else ports
 
     def title(self):
         weights = ", ".join(str(weight) for weight in self.weights)
@@ -94,6 +97,10 @@ class Dac(RowCell):
             fingers += [Finger(on, "IN", f"G{bit[1:]}"), Finger(off, "S", f"G{bit[1:]}")]
         return fingers
 
+    def passes(self):
+        """Per bit of a PMOS DAC, an NMOS pass device from IN, on while the bit is on."""
+        return [Finger(bit, "IN", f"G{bit[1:]}") for bit in self.bits]
+
     def rows(self):
         units = self.units()
         order = spread([count for *_, count in units])
@@ -106,4 +113,7 @@ class Dac(RowCell):
                            Row(self.flavour, self.cascode_w, self.cascode_l, ends + cascode + ends, "B")))
         switch = Row(self.flavour, self.switch_w, self.switch_l, ends + self.switches() + ends, "B")
         (unit_low, cascode_low), (unit_high, cascode_high) = halves
-        return [cascode_low, unit_low, switch, unit_high, cascode_high]
+        rows = [cascode_low, unit_low, switch, unit_high, cascode_high]
+        if self.polarity == "p":
+            rows.append(Row("nfet_01v8", self.switch_w, self.switch_l, ends + self.passes() + ends, "VSS"))
+        return rows

@@ -35,7 +35,7 @@ Bout OUT S I = {lsb} * (1 + (1 + err0) * (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0)
 
 * PMOS DAC sourcing from S, each bit on while D is high and DB low, the output
 * growing by gout per volt of source-drain voltage above 0.9 V
-.subckt mbalay_dac_p4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B err=0 lsb=70n gout=0.05
+.subckt mbalay_dac_p4 IN OUT D0 D1 D2 D3 D0B D1B D2B D3B VC S B VSS err=0 lsb=70n gout=0.05
 Rin S IN 1meg
 Bout S OUT I = {lsb} * (1 + (v(D0, D0B) > 0) + 2 * (v(D1, D1B) > 0) + 4 * (v(D2, D2B) > 0) + (8 + err) * (v(D3, D3B) > 0)) * (1 + gout * (v(S, OUT) - 0.9))
 .ends mbalay_dac_p4
