@@ -1,6 +1,10 @@
 * 4-bit PMOS mirror DAC fed from the NMOS DAC at code 1, DNL and span over all 16 codes
 
 .param unit = 70n
+
+* Hold the PMOS cascode gate 0.4 V above ground. At VDD - 1.1 V the DNL row fails at ff with a
+* 444 nA LSB, and at 0.75 V at ss with 222 nA, both inside the Q DAC's LSB range.
+.param cascode_gate = 0.4
 .csparam high = {vdd}
 
 Vdd vdd 0 {vdd}
@@ -13,7 +17,7 @@ Xf0 in qsink high 0 0 0 0 high high high vc 0 0 mbalay_dac_n4
 Vref qin qsink 0
 
 * PMOS DAC, output held at 0.9 V
-Vcp vcp 0 {vdd - 1.1}
+Vcp vcp 0 {cascode_gate}
 Vout out hold 0
 Vterm hold 0 0.9
 Xdut qin out d0 d1 d2 d3 d0b d1b d2b d3b vcp vdd vdd 0 mbalay_dac_p4

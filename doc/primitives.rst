@@ -294,20 +294,35 @@ VC sets the unit drains. The cascode of an output carries from 1 to 16 LSB,
 so its source falls by about 90 mV from code 0 to code 15. With VC = 0.7 V
 at tt the output's unit drains sit at 0.253 V at code 0 and 0.167 V at code
 15, and the unit current at code 0 is 2.5 % above the mean LSB, a systematic
-DNL of 0.015 LSB. The benches use VC = 0.75 V, which keeps every unit drain
-at 0.169 V or more at tt, ss and ff (schematic operating points of the
-``dac`` bench), above the 4 UT + 50 mV that the headroom rule asks.
+DNL of 0.015 LSB. The ``dac`` bench biases the NMOS DAC at VC = 0.75 V with a
+70 nA LSB, which keeps every unit drain at 0.169 V or more at tt, ss and ff
+(schematic operating points of the ``dac`` bench at that LSB), above the 4 UT
++ 50 mV that the headroom rule asks.
 
-The DAC rows on the extracted layouts, with a 70 nA LSB, are below (``signoff
-run signoff/primitives_crossings.toml``, 2026-12-25). The worst of the four
-crossings is at ss, -40 C, 1.62 V for every row.
+The PMOS DAC, the primitive of the Q DAC, needs a cascode bias of its own. The
+``dac_p4`` bench holds its VC at 0.4 V above ground with a 70 nA LSB. The Q
+DAC's LSB is IA2 / 8, from 25 nA (code 0, -40 C) to 479 nA (code 15, 85 C)
+with the 40 % PTAT mix of the benches. At VC = 0.4 V the PMOS DAC meets the
+DNL and span rows with LSBs of 23, 28, 70, 222 and 444 nA at all seven corners
+of ``signoff/primitives_crossings.toml``, the worst DNL 0.070 LSB at ss, -40 C
+and 444 nA. With an 890 nA LSB it misses at ss, -40 C (0.59 LSB). At VDD - 1.1
+V the PMOS DAC fails the DNL row at ff with a 444 nA LSB (2.44 LSB) and at ss,
+-40 C with 222 nA (1.65 LSB), and at VC = 0.75 V it fails at ss with 222 nA
+(1.69 LSB). These are extracted runs of the ``dac_p4`` bench on 2026-12-25
+(``signoff sim`` with ``--at`` on the LSB and the cascode gate).
+
+The DAC rows on the extracted layouts, with a 70 nA LSB and the bench biases
+above, are below (``signoff run signoff/primitives_crossings.toml``,
+2026-12-25). The worst of the four crossings is at ss, -40 C, 1.62 V for every
+row. The worst sample of the 30 at tt is 0.22 LSB for ``dac_dnl_mc`` and 0.18
+LSB for ``dac_p4_dnl_mc``.
 
 =============== ===== ======= ======= ======= ===============
 Row             Unit  tt      ss      ff      Worst crossing
 =============== ===== ======= ======= ======= ===============
 ``dac_dnl``     LSB   0.013   0.012   0.015   0.018
-``dac_p4_dnl``  LSB   0.007   0.005   0.031   0.085
-``dac_p4_span`` A/A   0.999   0.999   0.998   0.994
+``dac_p4_dnl``  LSB   0.003   0.003   0.002   0.007
+``dac_p4_span`` A/A   1.000   0.999   1.000   0.999
 =============== ===== ======= ======= ======= ===============
 
 The weights must be 1, 2, 4 and so on. A weight list that is not binary, an
