@@ -31,6 +31,14 @@ V2zn2 cm zn2_2 0
 Xdut1 cm x1 zp1_1 zp2_1 zp3_1 zn1_1 ib1 vdda 0 mbalay_cccii1
 Xdut2 cm x2 zp1_2 zn1_2 zn2_2 ib2 vdda 0 mbalay_cccii2
 
+* Start every cell near its operating point at tt, code 8, the nodes under the supply by
+* their distance from VDDA. Without nodesets ngspice reaches the operating point of the
+* extracted cells only through gmin or source stepping, which takes minutes a run.
+.nodeset v(xdut1.bn)=1.15 v(xdut1.f)=1.0 v(xdut1.a)=0.25 v(xdut1.g)=0.52 v(xdut1.vgp)=0.54 v(xdut1.s)=0.27 v(xdut1.in1)=0.76 v(xdut1.in4)=0.76 v(xdut1.nmin)=0.67 v(xdut1.nvin)=0.67
+.nodeset v(xdut1.in2)={vdd - 0.69} v(xdut1.in3)={vdd - 0.69} v(xdut1.vcl)={vdd - 0.75} v(xdut1.vcp)={vdd - 0.85} v(xdut1.i0m)={vdd - 0.21} v(xdut1.nmm)={vdd - 0.235} v(xdut1.bnm)={vdd - 0.23} v(xdut1.d2r)={vdd - 0.31} v(xdut1.d3r)={vdd - 0.31} v(xdut1.d2o1)={vdd - 0.315} v(xdut1.d2o2)={vdd - 0.315} v(xdut1.d2o3)={vdd - 0.315} v(xdut1.d2o4)={vdd - 0.315} v(xdut1.d3o1)={vdd - 0.315}
+.nodeset v(xdut2.bn)=1.15 v(xdut2.f)=1.0 v(xdut2.a)=0.25 v(xdut2.g)=0.52 v(xdut2.vgp)=0.54 v(xdut2.s)=0.27 v(xdut2.in1)=0.76 v(xdut2.in4)=0.76 v(xdut2.nmin)=0.67 v(xdut2.nvin)=0.67
+.nodeset v(xdut2.in2)={vdd - 0.69} v(xdut2.in3)={vdd - 0.69} v(xdut2.vcl)={vdd - 0.75} v(xdut2.vcp)={vdd - 0.85} v(xdut2.i0m)={vdd - 0.21} v(xdut2.nmm)={vdd - 0.235} v(xdut2.bnm)={vdd - 0.23} v(xdut2.d2r)={vdd - 0.31} v(xdut2.d3r)={vdd - 0.31} v(xdut2.d2o1)={vdd - 0.315} v(xdut2.d2o2)={vdd - 0.315} v(xdut2.d3o1)={vdd - 0.315} v(xdut2.d3o2)={vdd - 0.315}
+
 .control
 * pick the value farthest from centre, keeping its sign
 define farthest(values, centre) ((vecmax(values) - centre ge centre - vecmin(values)) * vecmax(values) + (vecmax(values) - centre lt centre - vecmin(values)) * vecmin(values))

@@ -32,6 +32,22 @@ Xdut2_0 cm x2_0 cm cm cm ib2_0 vdda 0 mbalay_cccii2
 Xdut2_8 cm x2_8 cm cm cm ib2_8 vdda 0 mbalay_cccii2
 Xdut2_15 cm x2_15 cm cm cm ib2_15 vdda 0 mbalay_cccii2
 
+* Start every cell near its operating point at tt, code 8, the nodes under the supply by
+* their distance from VDDA. Without nodesets ngspice reaches the operating point of the
+* extracted cells only through gmin or source stepping, which takes minutes a run.
+.nodeset v(xdut1_0.bn)=1.15 v(xdut1_0.f)=1.0 v(xdut1_0.a)=0.25 v(xdut1_0.g)=0.52 v(xdut1_0.vgp)=0.54 v(xdut1_0.s)=0.27 v(xdut1_0.in1)=0.76 v(xdut1_0.in4)=0.76 v(xdut1_0.nmin)=0.67 v(xdut1_0.nvin)=0.67
+.nodeset v(xdut1_0.in2)={vdd - 0.69} v(xdut1_0.in3)={vdd - 0.69} v(xdut1_0.vcl)={vdd - 0.75} v(xdut1_0.vcp)={vdd - 0.85} v(xdut1_0.i0m)={vdd - 0.21} v(xdut1_0.nmm)={vdd - 0.235} v(xdut1_0.bnm)={vdd - 0.23} v(xdut1_0.d2r)={vdd - 0.31} v(xdut1_0.d3r)={vdd - 0.31} v(xdut1_0.d2o1)={vdd - 0.315} v(xdut1_0.d2o2)={vdd - 0.315} v(xdut1_0.d2o3)={vdd - 0.315} v(xdut1_0.d2o4)={vdd - 0.315} v(xdut1_0.d3o1)={vdd - 0.315}
+.nodeset v(xdut1_8.bn)=1.15 v(xdut1_8.f)=1.0 v(xdut1_8.a)=0.25 v(xdut1_8.g)=0.52 v(xdut1_8.vgp)=0.54 v(xdut1_8.s)=0.27 v(xdut1_8.in1)=0.76 v(xdut1_8.in4)=0.76 v(xdut1_8.nmin)=0.67 v(xdut1_8.nvin)=0.67
+.nodeset v(xdut1_8.in2)={vdd - 0.69} v(xdut1_8.in3)={vdd - 0.69} v(xdut1_8.vcl)={vdd - 0.75} v(xdut1_8.vcp)={vdd - 0.85} v(xdut1_8.i0m)={vdd - 0.21} v(xdut1_8.nmm)={vdd - 0.235} v(xdut1_8.bnm)={vdd - 0.23} v(xdut1_8.d2r)={vdd - 0.31} v(xdut1_8.d3r)={vdd - 0.31} v(xdut1_8.d2o1)={vdd - 0.315} v(xdut1_8.d2o2)={vdd - 0.315} v(xdut1_8.d2o3)={vdd - 0.315} v(xdut1_8.d2o4)={vdd - 0.315} v(xdut1_8.d3o1)={vdd - 0.315}
+.nodeset v(xdut1_15.bn)=1.15 v(xdut1_15.f)=1.0 v(xdut1_15.a)=0.25 v(xdut1_15.g)=0.52 v(xdut1_15.vgp)=0.54 v(xdut1_15.s)=0.27 v(xdut1_15.in1)=0.76 v(xdut1_15.in4)=0.76 v(xdut1_15.nmin)=0.67 v(xdut1_15.nvin)=0.67
+.nodeset v(xdut1_15.in2)={vdd - 0.69} v(xdut1_15.in3)={vdd - 0.69} v(xdut1_15.vcl)={vdd - 0.75} v(xdut1_15.vcp)={vdd - 0.85} v(xdut1_15.i0m)={vdd - 0.21} v(xdut1_15.nmm)={vdd - 0.235} v(xdut1_15.bnm)={vdd - 0.23} v(xdut1_15.d2r)={vdd - 0.31} v(xdut1_15.d3r)={vdd - 0.31} v(xdut1_15.d2o1)={vdd - 0.315} v(xdut1_15.d2o2)={vdd - 0.315} v(xdut1_15.d2o3)={vdd - 0.315} v(xdut1_15.d2o4)={vdd - 0.315} v(xdut1_15.d3o1)={vdd - 0.315}
+.nodeset v(xdut2_0.bn)=1.15 v(xdut2_0.f)=1.0 v(xdut2_0.a)=0.25 v(xdut2_0.g)=0.52 v(xdut2_0.vgp)=0.54 v(xdut2_0.s)=0.27 v(xdut2_0.in1)=0.76 v(xdut2_0.in4)=0.76 v(xdut2_0.nmin)=0.67 v(xdut2_0.nvin)=0.67
+.nodeset v(xdut2_0.in2)={vdd - 0.69} v(xdut2_0.in3)={vdd - 0.69} v(xdut2_0.vcl)={vdd - 0.75} v(xdut2_0.vcp)={vdd - 0.85} v(xdut2_0.i0m)={vdd - 0.21} v(xdut2_0.nmm)={vdd - 0.235} v(xdut2_0.bnm)={vdd - 0.23} v(xdut2_0.d2r)={vdd - 0.31} v(xdut2_0.d3r)={vdd - 0.31} v(xdut2_0.d2o1)={vdd - 0.315} v(xdut2_0.d2o2)={vdd - 0.315} v(xdut2_0.d3o1)={vdd - 0.315} v(xdut2_0.d3o2)={vdd - 0.315}
+.nodeset v(xdut2_8.bn)=1.15 v(xdut2_8.f)=1.0 v(xdut2_8.a)=0.25 v(xdut2_8.g)=0.52 v(xdut2_8.vgp)=0.54 v(xdut2_8.s)=0.27 v(xdut2_8.in1)=0.76 v(xdut2_8.in4)=0.76 v(xdut2_8.nmin)=0.67 v(xdut2_8.nvin)=0.67
+.nodeset v(xdut2_8.in2)={vdd - 0.69} v(xdut2_8.in3)={vdd - 0.69} v(xdut2_8.vcl)={vdd - 0.75} v(xdut2_8.vcp)={vdd - 0.85} v(xdut2_8.i0m)={vdd - 0.21} v(xdut2_8.nmm)={vdd - 0.235} v(xdut2_8.bnm)={vdd - 0.23} v(xdut2_8.d2r)={vdd - 0.31} v(xdut2_8.d3r)={vdd - 0.31} v(xdut2_8.d2o1)={vdd - 0.315} v(xdut2_8.d2o2)={vdd - 0.315} v(xdut2_8.d3o1)={vdd - 0.315} v(xdut2_8.d3o2)={vdd - 0.315}
+.nodeset v(xdut2_15.bn)=1.15 v(xdut2_15.f)=1.0 v(xdut2_15.a)=0.25 v(xdut2_15.g)=0.52 v(xdut2_15.vgp)=0.54 v(xdut2_15.s)=0.27 v(xdut2_15.in1)=0.76 v(xdut2_15.in4)=0.76 v(xdut2_15.nmin)=0.67 v(xdut2_15.nvin)=0.67
+.nodeset v(xdut2_15.in2)={vdd - 0.69} v(xdut2_15.in3)={vdd - 0.69} v(xdut2_15.vcl)={vdd - 0.75} v(xdut2_15.vcp)={vdd - 0.85} v(xdut2_15.i0m)={vdd - 0.21} v(xdut2_15.nmm)={vdd - 0.235} v(xdut2_15.bnm)={vdd - 0.23} v(xdut2_15.d2r)={vdd - 0.31} v(xdut2_15.d3r)={vdd - 0.31} v(xdut2_15.d2o1)={vdd - 0.315} v(xdut2_15.d2o2)={vdd - 0.315} v(xdut2_15.d3o1)={vdd - 0.315} v(xdut2_15.d3o2)={vdd - 0.315}
+
 .control
 ac lin 1 1k 1k
 

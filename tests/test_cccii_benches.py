@@ -29,6 +29,8 @@ def run(bench, tmp_path, cells=None, params=None, temp=None, library=STANDINS, r
         text = pattern.sub(lambda found: found[1] + " " + " ".join(f"{key}={value}" for key, value in values.items()), text)
     for old, new in (rename or {}).items():
         text = text.replace(old, new)
+    # drop the nodesets, which name nodes inside the real cells
+    text = re.sub(r"^\.nodeset .*\n", "", text, flags=re.MULTILINE)
     title, body = text.split("\n", 1)
     body = body.rstrip().removesuffix(".end")
     header = f".temp {temp}\n" * (temp is not None) + f".include {library}\n"
