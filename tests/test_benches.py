@@ -86,7 +86,8 @@ def test_pmos_dac_dnl_by_hand(tmp_path, err):
 
 @pytest.mark.parametrize("err, ref, span", [
     (0.0, "70n", 1.0), (0.6, "70n", 15.6 / 15), (-0.6, "70n", 14.4 / 15),
-    (-0.44, "70n", 14.56 / 15), (-0.46, "70n", 14.54 / 15), (0.0, "75n", 70 / 75),
+    (-0.44, "70n", 14.56 / 15), (-0.46, "70n", 14.54 / 15), (0.44, "70n", 15.44 / 15), (0.46, "70n", 15.46 / 15),
+    (0.0, "75n", 70 / 75),
 ])
 def test_pmos_dac_span_against_its_reference(tmp_path, err, ref, span):
     # the NMOS stand-in gives exactly two of its LSBs with gout = 0
