@@ -93,7 +93,8 @@ def test_pmos_dac_span_against_its_reference(tmp_path, err, ref, span):
     # the NMOS stand-in gives exactly two of its LSBs with gout = 0
     _, figures = run("dac_p4", tmp_path, {"Xdut": {"err": err}, "Xf0": {"lsb": ref, "gout": 0}})
     assert figures["ref_na"] == pytest.approx(2e9 * float(ref[:-1]) * 1e-9, abs=1e-3)
-    assert figures["span"] == pytest.approx(span, abs=1e-6)
+    # ngspice prints six significant digits
+    assert figures["span"] == pytest.approx(span, abs=1e-5)
     assert (0.97 <= figures["span"] <= 1.03) == (abs(span - 1) <= 0.03)
 
 
