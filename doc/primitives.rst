@@ -237,13 +237,13 @@ The reference has its own cascode, and IN is the drain of that cascode. The
 switch row sits between the two unit rows. Set the sizes with ``switch_w``,
 ``switch_l``, ``cascode_w`` and ``cascode_l``.
 
-In a PMOS DAC, IN sits one source-gate voltage below VDD, which is 0.55 V at
-ss, -40 C and 1.62 V. A PMOS pass device with its bulk on VDD cannot pass so
-low a voltage, so each bit of a PMOS DAC also has an NMOS pass device (gate
-on Dk, bulk on VSS) in parallel with the PMOS one. The NMOS pass devices
-take a row of their own above the upper cascode row. The PMOS device passes
-IN where IN is high (fast, hot, 1.98 V), and the NMOS device where it is
-low.
+In a PMOS DAC, IN sits one source-gate voltage below VDD, at 0.56 V at ss, -40
+C and 1.62 V (schematic operating point of the ``dac_p4`` bench, 2026-12-25).
+A PMOS pass device with its bulk on VDD cannot pass so low a voltage, so each
+bit of a PMOS DAC also has an NMOS pass device (gate on Dk, bulk on VSS) in
+parallel with the PMOS one. The NMOS pass devices take a row of their own
+above the upper cascode row. The PMOS device passes IN where IN is high (fast,
+hot, 1.98 V), and the NMOS device where it is low.
 
 The unit order within a row spreads each device evenly along it, so a
 device is not centred in one row on its own. The upper unit row is the lower
